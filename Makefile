@@ -1,0 +1,63 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias ota comparator clockgen switches1 switches2
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+RTL := rtl/stimulus_resonator.sv rtl/stimulus_modulator.sv rtl/stimulus_generator.sv
+VERILATOR_WAIVERS := -Wno-DECLFILENAME -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC
+CHECKER := build/logic/check/check
+COSIM := build/logic/cosim/stimulus_cosim.so
+
+.PHONY: all netlists logic test pytest signoff pending main corners clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(@D)) -N $(@F) $(abspath $<) >/dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+logic: $(CHECKER) $(COSIM)
+
+$(CHECKER): tests/logic/stimulus_check_tb.sv $(RTL)
+	verilator --binary -j 1 -Wall $(VERILATOR_WAIVERS) --top-module stimulus_check_tb \
+		-Mdir $(@D) -o check $^ >/dev/null
+
+# vlnggen names the library after the first .v file and builds in the current folder
+$(COSIM): benches/stimulus_cosim.v $(RTL)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice -b vlnggen -- -Wall $(VERILATOR_WAIVERS) -Wno-PINCONNECTEMPTY \
+		--top-module stimulus_cosim $(addprefix $(CURDIR)/,$^) >build.log 2>&1 \
+		|| { tail -20 build.log; exit 1; }
+	@test -f $@
+
+test: all pytest signoff pending
+
+pytest: logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# the whole modulator at tt, one run of each system bench
+main: all
+	@for bench in wake_fast convert_slow stimulus_tt powerdown; do \
+		echo "== $$bench at tt"; \
+		signoff sim signoff/nanotest.toml $$bench --corner tt || exit 1; \
+	done
+
+clean:
+	rm -rf build

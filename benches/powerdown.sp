@@ -1,0 +1,25 @@
+powerdown: supply current with en low and clk running
+
+.include ../spice/sd2_modulator.spice
+.include host.spice
+
+.param vin_dc=0.3
+
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+vhost vddio 0 {vdd}
+
+xreference refp refn vcm 0 host_reference
+xinput inp inn 0 host_input
+xpins clk clkb en fast test vddio 0 host_pins period=390.625n t_enable=1 fast_mode=1
+vstim stim_ideal 0 0
+xstim stim_ideal stim vddio 0 host_driver
+
+xdut vdd 0 inp inn refp refn vcm clk en fast test stim bitout sd2_modulator
+xcapture clkb bitout captured vddio 0 host_capture
+
+.tran 2n 30u 0 20n
+.meas tran supply_current avg i(vsupply) from=20u to=30u
+.meas tran idd_ua param='-supply_current * 1e6'
+
+.end

@@ -1,0 +1,23 @@
+// stimulus generator for ngspice's d_cosim: one input vector, one output vector,
+// since Verilator reorders separate ports
+module stimulus_cosim #(
+    parameter [23:0] WORD  = 24'd161702,
+    parameter [39:0] START = 40'd683555786
+) (
+    input  [1:0] controls,
+    output [1:0] flags
+);
+
+    // d_cosim lists a vector from its highest bit: [clk rst_n] and [stim overload]
+    stimulus_generator generator (
+        .clk(controls[1]),
+        .rst_n(controls[0]),
+        .run(1'b1),
+        .word(WORD),
+        .start(START),
+        .sine(),
+        .stim(flags[1]),
+        .overload(flags[0])
+    );
+
+endmodule
