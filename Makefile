@@ -11,7 +11,7 @@ VERILATOR_WAIVERS := -Wno-DECLFILENAME -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC
 CHECKER := build/logic/check/check
 COSIM := build/logic/cosim/stimulus_cosim.so
 
-.PHONY: all netlists logic test pytest signoff pending main corners clean
+.PHONY: all netlists logic test pytest signoff pending main plots clean
 
 all: netlists logic
 
@@ -61,3 +61,10 @@ main: all
 
 clean:
 	rm -rf build
+
+# datasheet plots from one run each of wake_fast and stimulus_tt at tt
+plots: all
+	signoff sim signoff/nanotest.toml wake_fast --corner tt --samples 0 --out build/signoff/plot_wake
+	signoff sim signoff/nanotest.toml stimulus_tt --corner tt --out build/signoff/plot_stimulus
+	$(PYTHON) -m nanotest.plots build/signoff/plot_wake/spec/wake_fast/tt_vin_dc_0.3/wake_fast.dat \
+		build/signoff/plot_stimulus/spec/stimulus_tt/tt/stimulus_tt.dat doc/plots

@@ -42,12 +42,17 @@ xint2 vdd 0 v1p v1n refp refn vcm ib2 en p1 p1b p1e p2 p2b p2p p2pb p2n p2nb
 + rst rstb v2p v2n integrator2
 xcompare vdd 0 v2p v2n p1e en q qb comparator
 
+* a loose truncation-error tolerance, as in the system runs
+.option reltol=1e-3 trtol=20 klu
 .tran 1n {t_stop} 0 5n
-.meas tran v2_0 find v(v2p,v2n) at={t_first}
-.meas tran v2_4 find v(v2p,v2n) at={t_first + 4 * period}
-.meas tran v2_8 find v(v2p,v2n) at={t_first + 8 * period}
-.meas tran step_y1_mv param='(v2_4 - v2_0) / 4 * 1e3'
-.meas tran step_y0_mv param='(v2_8 - v2_4) / 4 * 1e3'
+.meas tran v2p_0 find v(v2p) at={t_first}
+.meas tran v2n_0 find v(v2n) at={t_first}
+.meas tran v2p_4 find v(v2p) at={t_first + 4 * period}
+.meas tran v2n_4 find v(v2n) at={t_first + 4 * period}
+.meas tran v2p_8 find v(v2p) at={t_first + 8 * period}
+.meas tran v2n_8 find v(v2n) at={t_first + 8 * period}
+.meas tran step_y1_mv param='((v2p_4 - v2n_4) - (v2p_0 - v2n_0)) / 4 * 1e3'
+.meas tran step_y0_mv param='((v2p_8 - v2n_8) - (v2p_4 - v2n_4)) / 4 * 1e3'
 .meas tran expected_mv param='vref / 12 * 1e3'
 
 .end

@@ -5,7 +5,7 @@ settle: first integrator, half-full-scale step in one 2 us phase 2, fast mode
 
 .param vin_dc=0
 .param period=390.625n
-.param warmup=32
+.param warmup=16
 .param t_long={(warmup + 0.5) * period}
 .param t_stop={t_long + 2.2u}
 
@@ -39,18 +39,20 @@ xcompare vdd 0 v2p v2n p1e en q qb comparator
 xcapture clkb q captured vddio 0 host_capture
 
 .tran 1n {t_stop} 0 5n
-.meas tran t_phase2 when v(p2)='vdd / 2' rise=last
-.meas tran v_start find v(v1p,v1n) at=t_phase2
-.meas tran v_end find v(v1p,v1n) at=t_stop
 
 .control
-save v(v1p) v(v1n) v(p2) v(clk)
+save v(v1p) v(v1n) v(p2) v(vdd_source)
 run
+let half = 0.5 * vecmax(v(vdd_source))
+let last = vecmax(time)
 let output = v(v1p) - v(v1n)
+meas tran t_phase2 when v(p2)=$&half rise=last
+meas tran v_start find output at=$&t_phase2
+meas tran v_end find output at=$&last
 let step = v_end - v_start
 let band = 0.001 * abs(step)
 let error = abs(output - v_end)
-meas tran t_settled when error=band cross=last
+meas tran t_settled when error=$&band cross=last
 let settle_ns = (t_settled - t_phase2) * 1e9
 print step
 if abs(step - 0.1) < 0.01

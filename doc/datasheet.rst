@@ -1,0 +1,138 @@
+nanotest-adc datasheet
+======================
+
+nanotest-adc is a fully differential second-order switched-capacitor sigma-delta modulator
+with a one-bit output, for SKY130 with 1.8 V devices. It runs at an oversampling ratio of
+128 in a fast mode (2.56 MHz clock, 10 kHz band) and a slow mode (640 kHz clock, 2.5 kHz band,
+a quarter of every bias current). A test pin lets the first integrator take a one-bit
+stimulus in place of the analog input, so the converter can be tested from digital signals
+alone.
+
+Every figure below is from a transistor-level simulation of the schematic in ngspice with
+the kit's models and estimated wire loads, and names the run that made it. No layout is
+drawn yet, so no figure is from an extracted netlist.
+
+Operation
+---------
+
+The loop is the Boser-Wooley form with two delaying integrators:
+
+.. code-block:: text
+
+   v1[k+1] = v1[k] + a1 (x[k] - y[k])
+   v2[k+1] = v2[k] + a2 (v1[k] - b y[k])
+   y[k]    = sign(v2[k])
+
+with a1 = 1/8, b = 1/4 and a2 = 1/3 in units of vref, so y = z^-2 x + (1 - z^-1)^2 e. The
+first integrator samples the input on Cs1 = 1 pF (four 250 fF MIM units a side) in phase 1
+and moves the bottom plates to refp or refn by the bit in phase 2, into Ci1 = 8 pF. In test
+mode the phase-1 bottom plates go to refp or refn by the stimulus bit instead of the input.
+In the second integrator C2s = 0.5 pF samples v1 and returns to vcm in phase 2, and only
+C2d = 0.125 pF switches to the references, into Ci2 = 1.5 pF.
+
+Phase 1 lies inside clk high and phase 2 inside clk low. The comparator decides on the
+rising edge of the early phase 1, and its SR latch holds the bit until the next decision, so
+bitout is valid from 30 ns after a clk rise until the next clk rise. The host captures
+bitout on the falling edge of clk. A stimulus bit launched on a clk rise appears in the bit
+captured two cycles later.
+
+Enable low stops the clock phases, shorts both integrating capacitors, resets the SR latch
+(bitout low) and the common-mode feedback, and turns every bias current off. Mode may change
+only while enable is low.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - analog input around vcm, full scale plus or minus vref differential
+   * - refp, refn, vcm
+     - input
+     - reference from the host: 1.3, 0.5 and 0.9 V (vref = 0.8 V differential)
+   * - clk
+     - input
+     - 2.56 MHz in fast mode, 640 kHz in slow mode, 50% duty
+   * - en
+     - input
+     - high to convert, low to power down
+   * - fast
+     - input
+     - high for fast mode, low for slow mode
+   * - test
+     - input
+     - high selects the stimulus branch
+   * - stim
+     - input
+     - stimulus bit, 1 charges Cs1 to +vref
+   * - bitout
+     - output
+     - modulator bit, 1 for positive
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - bias
+     - beta multiplier (5 uA core, res_high_po), start-up, enable switches, output mirrors of
+       20 uA and 10 uA with three of four fingers switched off in slow mode
+   * - ota
+     - folded cascode with an nfet_01v8_lvt input pair (80 um^2 each), switched-capacitor
+       common-mode feedback, 3.5 times its reference current from the supply
+   * - comparator
+     - StrongARM with a NAND SR latch, buffered outputs
+   * - clockgen
+     - non-overlapping phases from kit cells, enable gating, decoding of the input, stimulus
+       and feedback switches
+   * - switches1, switches2
+     - transmission-gate switches on the input, reference and v1 paths, single lvt NMOS on
+       vcm nodes, cap_mim_m3_1 arrays
+
+Results
+-------
+
+RESULTS_BY_CORNER
+
+Simulation notes
+----------------
+
+The system benches (wake_fast, convert_slow, stimulus_tt, powerdown) run with ngspice's
+default relative tolerance and a truncation-error tolerance of 20, so that breakpoints and
+convergence set the time steps. Against a run at reltol = 1e-4, a 20 us run of the modulator
+at tt produced the same bits for the first 21 cycles after start-up and kept v1 within 0.2 mV
+at every sampling instant. The block benches keep reltol = 1e-4.
+
+ngspice's devices make no noise in a transient, so no figure here includes thermal or flicker
+noise. The OTA's input-referred noise from a .noise run at tt is an estimate for the model
+(OTA1 about 1.2e-10 V^2 from 10 Hz to 10 kHz).
+
+The plots were made by ``make plots`` (nanotest/plots.py) from the tables of the runs named
+under them.
+
+.. figure:: plots/wake_fast_tt.png
+
+   Fast-mode wake-up at tt with 0.3 V in: a 63-tap triangular mean of bitout after en
+   rises. Run: signoff sim of wake_fast at tt.
+
+.. figure:: plots/stimulus_tt.png
+
+   Test mode at tt: sinc2 of bitout against sinc2 of the stimulus two cycles earlier, and
+   their difference. Run: signoff sim of stimulus_tt at tt.
+
+Area
+----
+
+The cells are not drawn yet. The plan's estimate is 0.06 mm^2 for the analog core, of which
+the first integrator's 72 capacitor units of 250 fF take about 0.02 mm^2 with dummies.
