@@ -69,31 +69,34 @@ part that carries the test is not built yet and the item stands in the open list
      - medium
      - C2s bottom plates go to vcm in phase 2; only C2d feeds back.
      - switches2 wiring; the tt run of benches/integrator2_step.sp, in which v1 = 0
-       moves v2 by a2 b vref per cycle for y = 1 and y = 0.
+       moves v2 by a2 b vref per cycle: -66.64 mV for y = 1 and +66.67 mV for y = 0,
+       against 66.67 mV (signoff sim of integrator2_step at tt).
    * - R7
      - OTA loops checked in one phase only; OTA2 loses margin in phase 1 (beta 0.54 to
        0.91, load 0.71 to 0.34 pF).
      - medium
      - ota_ac measures the differential and common-mode loops of both OTAs in both
        phase networks; each row takes the worst.
-     - ota_ac at every corner (rows ota_phase_margin and cmfb_phase_margin).
+     - ota_ac at every corner (rows ota_phase_margin and cmfb_phase_margin). The weakest
+       case is OTA2 in its phase-1 network, 68.8 degrees at ss_cold.
    * - R8
      - In the frozen phase-2 network the OTA inputs see only capacitors and the CMFB
        node floats, so the operating point is singular.
      - medium
      - DC closed in the bench only; the CMFB node's level comes from a short clocked
        transient; loops broken with a probe.
-     - ota_ac converges at every corner; the bench checks output common mode against
-       vcm.
+     - ota_ac converges at every corner, with the output common mode within 5.5 mV of
+       vcm (ff_hot, phase 1).
    * - R9
      - Input and reference switches at 1.1 to 1.3 V have too little gate drive at
        ss_cold as single lvt devices.
      - medium
      - Transmission gates on inp, inn, refp, refn and v1; single nfet_01v8_lvt only on
        vcm nodes.
-     - benches/switch_ron.sp, run once at ss_cold and ff_hot outside CI and recorded
-       in the datasheet; the agreement bench at -0.5 and +0.45 V is pending with the
-       model.
+     - benches/switch_ron.sp, run outside CI at every corner (signoff sim of switch_ron):
+       the worst transmission gate over 0.5 to 1.3 V is 1338 ohm at ss_cold and 377 ohm at
+       ff_hot, against 2 kohm. The agreement bench at -0.5 and +0.45 V is pending with
+       the model.
    * - R10
      - A settle figure from kind models would come from an unchecked layout.
      - medium
@@ -104,8 +107,9 @@ part that carries the test is not built yet and the item stands in the open list
      - Without tmax a 110 us transient takes 170k steps and CI overruns.
      - medium
      - Every transient gives tstep and tmax; breakpoints carry the edges.
-     - Every bench deck; per-bench wall times in the CI log; one wake_fast run at tt
-       timed in the datasheet.
+     - Every bench deck gives tstep and tmax. One wake_fast run at tt took 7 min 9 s of
+       wall time beside other runs, against the plan's two minutes, so the plan's CI
+       estimate was too low; the datasheet gives the revised count.
    * - S1
      - selftest_error could be computed in floating point while the logic stores w2 and
        w3 in a short format. With 12 fractional bits each weight is off by up to 2^-13,
