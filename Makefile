@@ -26,6 +26,7 @@ build/netlist/%.spice: xschem/%.sch
 logic: $(CHECKER) $(COSIM)
 
 $(CHECKER): tests/logic/stimulus_check_tb.sv $(RTL)
+	@mkdir -p $(@D)
 	verilator --binary -j 1 -Wall $(VERILATOR_WAIVERS) --top-module stimulus_check_tb \
 		-Mdir $(@D) -o check $^ >/dev/null
 
