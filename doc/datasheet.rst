@@ -103,7 +103,51 @@ Blocks
 Results
 -------
 
-RESULTS_BY_CORNER
+The rows of the specification at the four corners (tt; ss_cold 1.62 V -40 C; ss_hot
+1.62 V 85 C; ff_hot 1.98 V 85 C) are in the README, from one signoff run of this version.
+Figures that no row holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - supply power, fast mode
+     - 218.9 uW tt, 134.6 uW ss_cold, 193.8 uW ss_hot, 334.0 uW ff_hot
+     - wake_fast, 0.3 V in
+   * - supply power, slow mode
+     - 69.4 uW tt, 42.7 uW ss_cold, 62.1 uW ss_hot, 108.1 uW ff_hot
+     - convert_slow, -0.25 V in
+   * - power-down current
+     - 0.027 uA at ff_hot
+     - powerdown
+   * - bias outputs ib1, ib2 (fast mode)
+     - 20.1 and 10.1 uA tt, 14.0 and 7.0 uA ss_cold, 27.5 and 13.8 uA ff_hot
+     - startup
+   * - second integrator step with v1 = 0
+     - -66.64 mV (y = 1), +66.67 mV (y = 0), against a2 b vref = 66.67 mV
+     - integrator2_step at tt
+   * - worst transmission-gate on-resistance, 0.5 to 1.3 V
+     - 512 ohm tt, 1338 ohm ss_cold, 836 ohm ss_hot, 377 ohm ff_hot
+     - switch_ron
+   * - comparator resolution time, 1 mV input
+     - 0.83 ns tt, 1.34 ns ss_cold, 1.16 ns ss_hot, 0.68 ns ff_hot
+     - comparator
+   * - comparator offset over 8 mismatch samples at tt
+     - -5.1 to +2.9 mV, sigma 3.4 mV
+     - comparator with 8 samples
+   * - non-overlap of the clock phases (clk rise, clk fall)
+     - 2.3 and 3.1 ns tt, 3.9 and 5.1 ns ss_cold, 1.8 and 2.4 ns ff_hot
+     - a transient of clockgen loaded by both switch networks, outside signoff
+   * - OTA1 input-referred noise, 10 Hz to 10 kHz
+     - about 1.2e-10 V^2 (estimate from .noise at tt)
+     - .noise of the OTA in its phase-2 network, outside signoff
+
+Wall time: one wake_fast run (111 us of the modulator) takes 7 to 12 minutes and a
+convert_slow run 6 to 12 minutes on one core, and the stimulus_tt run (412 us) more than
+50 minutes, so a whole signoff run takes well over an hour on eight cores, against the plan's
+estimate of half an hour.
 
 Simulation notes
 ----------------
@@ -118,18 +162,16 @@ ngspice's devices make no noise in a transient, so no figure here includes therm
 noise. The OTA's input-referred noise from a .noise run at tt is an estimate for the model
 (OTA1 about 1.2e-10 V^2 from 10 Hz to 10 kHz).
 
-The plots were made by ``make plots`` (nanotest/plots.py) from the tables of the runs named
-under them.
+The plot below was made by nanotest/plots.py, the generator behind ``make plots``, from the
+table of the run named under it.
 
 .. figure:: plots/wake_fast_tt.png
 
    Fast-mode wake-up at tt with 0.3 V in: a 63-tap triangular mean of bitout after en
    rises. Run: signoff sim of wake_fast at tt.
 
-.. figure:: plots/stimulus_tt.png
-
-   Test mode at tt: sinc2 of bitout against sinc2 of the stimulus two cycles earlier, and
-   their difference. Run: signoff sim of stimulus_tt at tt.
+``make plots`` also draws plots/stimulus_tt.png from a stimulus_tt run; no such run had
+finished for this version, so that plot is not committed.
 
 Area
 ----

@@ -27,7 +27,30 @@ cycles later.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from ngspice on the schematic (kit models, estimated wire loads); nothing is
+drawn or extracted yet. The figures come from one `signoff run signoff/nanotest.toml` in a fresh
+clone of this version (before the stimulus_tt time-out was raised to 120 minutes), and agree
+with single `signoff sim` runs of each bench made while it was built. Rows marked open stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| settle (ns) | 150 max | 100.2 | 290.3 | 129.9 | 71.3 | open: missed at ss_cold |
+| ota_gain (dB), worst OTA | 60 min | 71.8 | 71.8 | 71.3 | 71.2 | met |
+| ota_phase_margin (deg), worst case | 60 min | 69.2 | 68.8 | 70.4 | 69.7 | met |
+| cmfb_phase_margin (deg), worst case | 45 min | 84.3 | 81.3 | 84.1 | 84.4 | met |
+| bias_startup (us) | 5 max | 0.057 | 0.086 | 0.102 | 0.041 | met |
+| wakeup (% FSR), 0.3 V in | 1 max | 0.092 | 0.079 | 0.110 | 0.641 | met |
+| wakeup_mismatch (% FSR), worst of 8 samples at tt | 1 max | 0.848 | | | | met |
+| power_fast (uW) | 500 max | 218.9 | | | | met |
+| convert_slow (% FSR), -0.25 V in | 1 max | 0.244 | 0.146 | 1.154 | 0.006 | open: missed at ss_hot |
+| power_slow (uW) | 160 max | 69.4 | | | | met |
+| track_stimulus (% FSR) | 1 max | not measured | | | | the 412 us run had not finished when this table was written |
+| powerdown_current (uA), stretch | 1 max | | | | 0.027 | met |
+| sndr_fast, sndr_slow, selftest_error, agreement | | | | | | open: model not built |
+| logic_bench, logic_reset, flow rows | | | | | | open: self-test logic not built |
+
+Power at the other corners, for information: 134.6 uW (ss_cold), 193.8 uW (ss_hot) and
+334.0 uW (ff_hot) in fast mode; 42.7, 62.1 and 108.1 uW in slow mode.
 
 ## Commands
 
