@@ -145,9 +145,10 @@ Figures that no row holds:
      - .noise of the OTA in its phase-2 network, outside signoff
 
 Wall time: one wake_fast run (111 us of the modulator) takes 7 to 12 minutes and a
-convert_slow run 6 to 12 minutes on one core, and the stimulus_tt run (412 us) more than
-50 minutes, so a whole signoff run takes well over an hour on eight cores, against the plan's
-estimate of half an hour.
+convert_slow run 6 to 12 minutes on one core, against the plan's estimate of two minutes.
+The stimulus_tt run did not finish within 60 minutes: its first 5 us took 3.7 minutes through
+d_cosim and 34 s with a plain stimulus source in its place, so the XSPICE bridges, not the
+circuit, set its cost.
 
 Simulation notes
 ----------------
