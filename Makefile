@@ -11,7 +11,7 @@ VERILATOR_WAIVERS := -Wno-DECLFILENAME -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC
 CHECKER := build/logic/check/check
 COSIM := build/logic/cosim/stimulus_cosim.so
 
-.PHONY: all netlists logic test pytest signoff pending main plots clean
+.PHONY: all netlists logic test pytest signoff pending main peaks plots clean
 
 all: netlists logic
 
@@ -55,10 +55,17 @@ pending:
 
 # the whole modulator at tt, one run of each system bench
 main: all
-	@for bench in wake_fast convert_slow stimulus_tt powerdown; do \
-		echo "== $$bench at tt"; \
-		signoff sim signoff/nanotest.toml $$bench --corner tt || exit 1; \
-	done
+	signoff sim signoff/nanotest.toml wake_fast convert_slow stimulus_tt powerdown \
+		--corner tt --samples 0 -j 4 --out build/signoff/main
+	@cat build/signoff/main/spec/table.md
+
+# test mode at ss_cold with the integrator peaks, outside CI; the environment is that corner's.
+# track_stimulus is held at tt only, so a miss here is reported and the peaks still printed;
+# a run that wrote no table fails in the second step.
+peaks: all
+	-signoff sim signoff/nanotest.toml stimulus_tt --corner ss_cold --out build/signoff/peaks
+	SIGNOFF_VDD=1.62 SIGNOFF_VREF=0.8 SIGNOFF_VCM=0.9 $(PYTHON) -m nanotest.bitstream peaks \
+		build/signoff/peaks/spec/stimulus_tt/ss_cold/stimulus_tt.dat --settle-us 10
 
 clean:
 	rm -rf build

@@ -29,16 +29,18 @@ xcapture clkb bitout captured vddio 0 host_capture
 * the long system runs use ngspice's default relative tolerance and a loose truncation-error
 * tolerance, so that breakpoints and convergence set the steps; against reltol = 1e-4 a 20 us
 * run of the modulator kept v1 within 0.2 mV at every sampling instant
-.option reltol=1e-3 trtol=20 klu
+* any XSPICE instance makes ngspice take the truncation tolerance from xtrtol, whose default
+* steps every clock edge in 20 ps pieces, so it is set beside trtol
+.option reltol=1e-3 trtol=20 xtrtol=20 klu
 
 .tran 2n 412u 0 20n
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(en) v(bitout) v(stim) v(overload) i(vsupply)
+save v(clk) v(en) v(bitout) v(stim) v(overload) i(vsupply) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 run
-wrdata stimulus_tt.dat v(clk) v(en) v(bitout) v(stim) v(overload) i(vsupply)
+wrdata stimulus_tt.dat v(clk) v(en) v(bitout) v(stim) v(overload) i(vsupply) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .endc
 
 .end

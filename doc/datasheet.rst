@@ -140,15 +140,20 @@ Figures that no row holds:
    * - non-overlap of the clock phases (clk rise, clk fall)
      - 2.3 and 3.1 ns tt, 3.9 and 5.1 ns ss_cold, 1.8 and 2.4 ns ff_hot
      - a transient of clockgen loaded by both switch networks, outside signoff
+   * - test mode at -6 dBFS: settled integrator peaks, largest single-output excursion
+       from vcm, stimulus tracking
+     - tt: 0.82 vref (v1), 0.41 vref (v2), 0.69 and 0.24 V, 0.26 % FSR; ss_cold: 0.62 vref
+       (v1), 0.72 vref (v2), 0.64 and 0.38 V, 1.42 % FSR
+     - stimulus_tt at tt (``make main``) and at ss_cold (``make peaks``), each with
+       ``nanotest.bitstream peaks`` on its table
    * - OTA1 input-referred noise, 10 Hz to 10 kHz
      - about 1.2e-10 V^2 (estimate from .noise at tt)
      - .noise of the OTA in its phase-2 network, outside signoff
 
 Wall time: one wake_fast run (111 us of the modulator) takes 7 to 12 minutes and a
 convert_slow run 6 to 12 minutes on one core, against the plan's estimate of two minutes.
-The stimulus_tt run did not finish within 60 minutes: its first 5 us took 3.7 minutes through
-d_cosim and 34 s with a plain stimulus source in its place, so the XSPICE bridges, not the
-circuit, set its cost.
+The stimulus_tt run (412 us of the modulator in test mode with the stimulus logic through
+d_cosim) took 9 min 35 s at tt on one core of an otherwise idle machine.
 
 Simulation notes
 ----------------
@@ -158,6 +163,13 @@ default relative tolerance and a truncation-error tolerance of 20, so that break
 convergence set the time steps. Against a run at reltol = 1e-4, a 20 us run of the modulator
 at tt produced the same bits for the first 21 cycles after start-up and kept v1 within 0.2 mV
 at every sampling instant. The block benches keep reltol = 1e-4.
+
+An XSPICE instance anywhere in a deck (d_cosim and its bridges in stimulus_tt) makes ngspice
+take the truncation-error tolerance from xtrtol instead of trtol, and its default cut every
+clock edge into steps of 20 to 30 ps. stimulus_tt therefore sets xtrtol = 20 beside trtol.
+Before that, its first 5 us took 7165 accepted and 3360 rejected time points through d_cosim
+against 865 and 58 with a plain stimulus source, and the whole run did not finish in 60
+minutes.
 
 ngspice's devices make no noise in a transient, so no figure here includes thermal or flicker
 noise. The OTA's input-referred noise from a .noise run at tt is an estimate for the model
@@ -171,8 +183,12 @@ table of the run named under it.
    Fast-mode wake-up at tt with 0.3 V in: a 63-tap triangular mean of bitout after en
    rises. Run: signoff sim of wake_fast at tt.
 
-``make plots`` also draws plots/stimulus_tt.png from a stimulus_tt run; no such run had
-finished for this version, so that plot is not committed.
+.. figure:: plots/stimulus_tt.png
+
+   Test mode at tt: the 255-tap triangular mean of bitout against that of the stimulus
+   bits two cycles earlier, and their difference. Windows that start before en + 10 us are
+   drawn too, so the first part of the lower trace lies outside the window that
+   track_stimulus judges (0.262 % FSR). Run: signoff sim of stimulus_tt at tt.
 
 Area
 ----

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 were given only the requirements and the plan. They worked concrete cases through it with
 difference-equation runs of the loop and the kit's model cards; no circuit was simulated in
 the review. A second reading of the plan against the specification added case S1. The
-table gives each finding, its fix, and the test or run that covers it. "Pending" means the
+first whole modulator on schematic transistors was then reviewed from its netlists, its
+benches and one signoff run (D1 to D8), and the plan as changed after it was read once more
+(P1 to P5). The table gives each finding, its fix, and the test or run that covers it. "Pending" means the
 part that carries the test is not built yet and the item stands in the open list
 (signoff/pending).
 
@@ -25,9 +27,13 @@ part that carries the test is not built yet and the item stands in the open list
      - high
      - States scaled without changing a bit: a1 = 1/8 (Ci1 = 8 pF for Cs1 = 1 pF),
        b = 1/4, a2 = 1/3. Test mode then peaks at 0.66 vref (v1) and 0.54 vref (v2).
-     - Capacitor values in switches1 and switches2. The model's clipping at each
-       corner's OTA range is pending with the model; the test-mode transistor run at
-       ss_cold that prints the integrator peaks is pending.
+     - Capacitor values in switches1 and switches2. ``make peaks`` ran test mode at
+       -6 dBFS at ss_cold once, outside CI: settled peaks 0.62 vref (v1) and 0.72 vref
+       (v2), so v2 exceeds the ideal loop's 0.54 vref, and single outputs leave vcm by up
+       to 0.64 V (v1) and 0.38 V (v2) inside a cycle. The same run tracks the stimulus
+       within 1.42 % FSR, against 0.26 % at tt; the phase-2 settling of D1 and D2 is the
+       suspect. The model's clipping at each corner's OTA range is pending with the
+       model.
    * - R2
      - The sinc3 residue overstates THD+N by 1.8 to 4.2 dB, because shaped quantization
        noise near the band edge is weighed wrongly and the fit removes stimulus noise
@@ -122,3 +128,103 @@ part that carries the test is not built yet and the item stands in the open list
        1 dB budget. The weights are stored with at least 16 fractional bits, so the
        rounding residue is below -95 dBc.
      - Pending with the self-test logic and the model.
+   * - D1
+     - The phase-2 top-plate switches in switches1 are single lvt NMOS with the gate at vdd.
+       At ss_cold and 1.62 V their threshold near the summing-node level nearly equals the
+       gate drive, so settling there takes 290 ns while a slew-plus-linear estimate gives
+       about 126 ns.
+     - high
+     - Transmission gates on the top-plate switches of both networks.
+     - Pending: settle at every corner, and switch_ron over 0.9 to 1.2 V for this switch.
+       The settle row stands in the open list with its ss_cold figure.
+   * - D2
+     - The settling budget has no slewing, and the settle row's step is the smallest one
+       the first integrator meets. A test-mode step (1.6 V differential on the bottom
+       plates) or a -6 dBFS peak against the opposite bit needs about 183 and 155 ns at
+       ss_cold by hand estimate.
+     - high
+     - OTA1 sized for the largest step at ss_cold; the settle bench prints the test-mode
+       and peak steps as well, held by rows of the project's configuration.
+     - Pending: settle with all three steps at every corner.
+   * - D3
+     - The wake-up error of the 8 mismatch samples at tt spreads from -9.5 to +13.6 mV
+       (sigma 6.7 mV), about five times what OTA1's devices explain, and the path is not
+       known.
+     - high
+     - Mismatch turned on one block at a time on the worst sample, and the path fixed at
+       its cause.
+     - wakeup_mismatch at tt (met, worst 0.848 % FSR); the search and the same samples at
+       the other corners are pending.
+   * - D4
+     - ota_ac biases the OTAs from ideal 20 and 10 uA sources at every corner, never runs
+       slow mode, and forces the CMFB's inner node from a bench source.
+     - medium
+     - Bias from the bias cell at the corner in both modes, with the CMFB as built.
+     - Pending: ota_ac at every corner in both modes.
+   * - D5
+     - DC errors at the hot corners that neither an offset nor a gain error explains
+       (convert_slow 1.15 % FSR at ss_hot with the y = 1 step 4.6 % too large; +7.9 mV at
+       -0.4 V and -7.0 mV at +0.05 V at ff_hot).
+     - high
+     - Follow the charge on the summing nodes over one cycle of each bit at ss_hot (slow)
+       and ff_hot (fast) and fix the cause; off-state leakage of the lvt switches is the
+       first candidate.
+     - Pending: wakeup and convert_slow at every corner, and wake-up rows at other DC
+       inputs. convert_slow stands in the open list with its ss_hot figure.
+   * - D6
+     - At enable both OTA outputs leave vcm for about 1.2 us, and with 0.9 FS at the input
+       v2 sits at the rails for 30 us, so a wake-up window at 10 us reads wrong.
+     - high
+     - Precharge after enable (P1).
+     - Pending: wake-up at -0.7 and +0.7 V at every corner, and a bench of the first
+       3 us after enable.
+   * - D7
+     - The stimulus run could not finish, because any XSPICE instance makes ngspice take
+       its truncation tolerance from xtrtol, whose default is far tighter than trtol = 20.
+     - medium
+     - stimulus_tt sets xtrtol = 20 beside trtol = 20.
+     - stimulus_tt at tt in CI (row track_stimulus): 0.262 % FSR, 9 min 35 s on one core
+       (signoff sim of stimulus_tt at tt).
+   * - D8
+     - The planned self-test band measure (sinc3 at 64 and a low-pass with its transition
+       at 9.5 to 10.5 kHz) reads up to 1.5 dB low, because 17 to 42 % of the in-band noise
+       lies near the band edge and shaped noise folds through the sinc3 comb.
+     - high
+     - A fourth-order comb at 64, then a low-pass that decimates by 2 with its transition
+       within 9.75 to 10.25 kHz and at least 60 dB of stopband.
+     - Pending with the self-test logic and the model: selftest_error over at least 8
+       seeds per mode and corner.
+   * - P1
+     - Holding the CMFB and integrator charge through power-down cannot work: a floating
+       node drifts about 1 V/ms at 85 C, the right level depends on the mode, and no bench
+       starts from a held state.
+     - high
+     - Precharge after enable, released at a phase-2 boundary once the bias runs.
+     - Pending: first enable, an enable after 1 ms of en low at ff_hot, and a mode change
+       while en is low.
+   * - P2
+     - Test-mode readings of a part at the SNDR limit and of one 3 dB below lie about
+       1.2 dB apart, so a midway threshold tolerates only about 0.6 dB of self-test error.
+     - high
+     - The band measure is held to 0.5 dB for the threshold decision.
+     - Pending with the self-test logic and the model.
+   * - P3
+     - An eighth-order elliptic low-pass meets neither the transition nor the droop of the
+       sinc4 comb (3.65 dB at 10 kHz), which reads about 2 dB high.
+     - medium
+     - A tenth-order elliptic behind a short droop-compensating FIR.
+     - Pending with the self-test logic.
+   * - P4
+     - The CI budget had no basis in measured run times and no owner; 250 CPU-minutes does
+       not fit a 2-core machine's 120 minutes.
+     - medium
+     - .ci/run prints its wall and CPU time, and the whole run is held under 200
+       CPU-minutes.
+     - .ci/run of this version (its last two lines).
+   * - P5
+     - Running settle on the drawn integrator1 with ideal bias sources would judge the
+       layout at a current that the chip never gets (20 uA against 14 uA at ss_cold).
+     - medium
+     - integrator1's own configuration runs the same settle bench, with the bias, clock
+       generator and second integrator from their schematics.
+     - Pending with the drawn integrator1.

@@ -47,3 +47,13 @@ Kit delay gates refused by the simulator
 dlygate4sd3_1 stops ngspice with a fatal BSIM4 parameter check (negative Dsub on its
 thick-oxide PMOS) in the clock generator's test at tt and at ss -40 C. The delay chains use
 clkdlybuf4s50_1 instead.
+
+Stimulus run that never finished
+--------------------------------
+
+With the stimulus logic driven through d_cosim, stimulus_tt did not finish in 60 minutes,
+while the same deck with a plain pulse source for stim ran at the speed of the other system
+benches. ngspice takes the truncation-error tolerance from xtrtol, not trtol, as soon as a
+deck holds an XSPICE instance, and that default cut every clock edge into steps of 20 to
+30 ps. A hysteresis band on the input bridge changed nothing. The deck now sets xtrtol = 20
+beside trtol = 20, and the run takes 9 min 35 s at tt.

@@ -135,6 +135,24 @@ def tracking(table, vdd, settle, delay=2):
     return float(np.max(np.abs(output - reference))) * 100 / 2
 
 
+def integrator_peaks(table, vdd, vref, vcm, settle):
+    """Settled peaks of v1 and v2 at the clk rises, in vref, and the largest excursion of one output from vcm, in V."""
+    start = enable_time(table, vdd) + settle
+    time = column(table, "time")
+    rises = crossings(time, column(table, "clk"), vdd / 2, True)
+    rises = rises[rises >= start]
+    if rises.size < 2:
+        raise BenchDataError(f"only {rises.size} clk rises after {start * 1e6:.3f} us")
+    after = time >= start
+    peaks = {}
+    for stage in ("v1", "v2"):
+        positive, negative = column(table, f"xdut.{stage}p"), column(table, f"xdut.{stage}n")
+        settled = sample(time, positive - negative, rises)
+        peaks[f"{stage}_peak_vref"] = float(np.max(np.abs(settled))) / vref
+        peaks[f"{stage}_swing_v"] = float(max(np.max(np.abs(positive[after] - vcm)), np.max(np.abs(negative[after] - vcm))))
+    return peaks
+
+
 def environment(name):
     try:
         return float(os.environ[f"SIGNOFF_{name.upper()}"])
@@ -144,7 +162,7 @@ def environment(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["conversion", "tracking"])
+    parser.add_argument("kind", choices=["conversion", "tracking", "peaks"])
     parser.add_argument("table")
     parser.add_argument("--settle-us", type=float, required=True)
     parser.add_argument("--prefix", default="")
@@ -156,6 +174,10 @@ def main(argv=None):
             error, power = conversion(table, vdd, environment("vref"), environment("vin_dc"), arguments.settle_us * 1e-6)
             print(f"{arguments.prefix}error_pct = {error:.6g}")
             print(f"{arguments.prefix}power_uw = {power:.6g}")
+        elif arguments.kind == "peaks":
+            peaks = integrator_peaks(table, vdd, environment("vref"), environment("vcm"), arguments.settle_us * 1e-6)
+            for name, value in peaks.items():
+                print(f"{arguments.prefix}{name} = {value:.6g}")
         else:
             print(f"{arguments.prefix}track_error_pct = {tracking(table, vdd, arguments.settle_us * 1e-6):.6g}")
     except BenchDataError as error:

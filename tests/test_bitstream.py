@@ -118,3 +118,43 @@ def test_command_line_needs_its_parameters(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VIN_DC", "0.4")
     assert bitstream.main(["conversion", str(path), "--settle-us", "10"]) == 0
     assert "error_pct = " in capsys.readouterr().out
+
+
+def write_integrator_table(path, settled_v1, spike_v2=0.35, vcm=0.9, en_time=0.2e-6, points=40):
+    """clk, en and integrator outputs: v1 holds settled_v1[k] differential around each clk rise, v2p spikes mid-cycle."""
+    cycles = len(settled_v1)
+    time = np.arange(cycles * points) * PERIOD / points
+    clk = square(time, PERIOD)
+    en = np.where(time > en_time, VDD, 0.0)
+    cycle = np.clip(np.floor((time + PERIOD / 4) / PERIOD).astype(int), 0, cycles - 1)
+    v1 = np.asarray(settled_v1)[cycle]
+    spike = np.where(np.isclose(time % PERIOD, PERIOD / 2), spike_v2, 0.0)
+    columns = {"time": time, "v(clk)": clk, "v(en)": en, "v(xdut.v1p)": vcm + v1 / 2, "v(xdut.v1n)": vcm - v1 / 2,
+               "v(xdut.v2p)": vcm + spike, "v(xdut.v2n)": np.full(time.size, vcm)}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_integrator_peaks_known_answer(tmp_path, sign):
+    # the 1.0 V value lies before the settling time and must not count
+    settled = np.full(100, 0.2)
+    settled[5] = 1.0
+    settled[60] = sign * 0.528
+    settled[70] = -sign * 0.4
+    path = tmp_path / "peaks.dat"
+    write_integrator_table(path, settled)
+    peaks = bitstream.integrator_peaks(bitstream.read_table(path), VDD, 0.8, 0.9, 10e-6)
+    assert peaks["v1_peak_vref"] == pytest.approx(0.528 / 0.8, rel=1e-6)
+    assert peaks["v1_swing_v"] == pytest.approx(0.264, rel=1e-6)
+    assert peaks["v2_peak_vref"] == pytest.approx(0.0, abs=1e-9)
+    assert peaks["v2_swing_v"] == pytest.approx(0.35, rel=1e-6)
+
+
+def test_integrator_peaks_need_the_integrator_vectors(tmp_path):
+    path = tmp_path / "run.dat"
+    write_table(path, np.ones(300, dtype=int))
+    with pytest.raises(bitstream.BenchDataError):
+        bitstream.integrator_peaks(bitstream.read_table(path), VDD, 0.8, 0.9, 10e-6)

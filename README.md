@@ -28,9 +28,10 @@ cycles later.
 ## Results
 
 Every figure is from ngspice on the schematic (kit models, estimated wire loads); nothing is
-drawn or extracted yet. The figures come from one `signoff run signoff/nanotest.toml` in a fresh
-clone of this version (before the stimulus_tt time-out was cut to 5 minutes), and agree
-with single `signoff sim` runs of each bench made while it was built. Rows marked open stand in signoff/pending.
+drawn or extracted yet. track_stimulus comes from `signoff sim signoff/nanotest.toml stimulus_tt
+--corner tt` of this version (9 min 35 s of wall time on one core). The other figures come from one
+`signoff run signoff/nanotest.toml` in a fresh clone of commit f5487aa, whose cells and benches
+are the same as here, apart from the stimulus_tt deck. Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -44,7 +45,7 @@ with single `signoff sim` runs of each bench made while it was built. Rows marke
 | power_fast (uW) | 500 max | 218.9 | | | | met |
 | convert_slow (% FSR), -0.25 V in | 1 max | 0.244 | 0.146 | 1.154 | 0.006 | open: missed at ss_hot |
 | power_slow (uW) | 160 max | 69.4 | | | | met |
-| track_stimulus (% FSR) | 1 max | not measured | | | | open: the run through d_cosim is too slow to finish |
+| track_stimulus (% FSR) | 1 max | 0.262 | | | | met |
 | powerdown_current (uA), stretch | 1 max | | | | 0.027 | met |
 | sndr_fast, sndr_slow, selftest_error, agreement | | | | | | open: model not built |
 | logic_bench, logic_reset, flow rows | | | | | | open: self-test logic not built |
@@ -59,10 +60,12 @@ make            # netlists from the xschem cells, the stimulus logic for the tes
 make test       # Python tests, signoff run on every configuration in signoff/, the open list
 ```
 
-`make main` runs the whole modulator at tt once for each system bench and prints its figures.
+`make main` runs the whole modulator at tt once for each system bench and prints one table of
+the rows at tt. `make peaks` runs test mode at ss_cold and prints the integrators' peaks, and
+`make plots` draws the datasheet's plots; both run outside CI.
 
 The project needs `signoff`, the sign-off command of this machine, together with xschem,
-ngspice 45, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and
-pytest. `.ci/run` installs the Python packages and the Debian packages it uses. The last line
+ngspice 45, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy,
+Matplotlib and pytest. `.ci/run` installs the Python packages and the Debian packages it uses. The last line
 of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the open list in signoff/pending, which `make test` prints.
