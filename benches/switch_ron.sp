@@ -43,6 +43,7 @@ xbp1snb p1sn_drive vss vss vdd vdd p1snb sky130_fd_sc_hd__inv_2
 xbp1 p1_drive vss vss vdd vdd p1 sky130_fd_sc_hd__buf_2
 xbp1b p1_drive vss vss vdd vdd p1b sky130_fd_sc_hd__inv_2
 xbp2 p2_drive vss vss vdd vdd p2 sky130_fd_sc_hd__buf_2
+xbp2b p2_drive vss vss vdd vdd p2b sky130_fd_sc_hd__inv_2
 xbp2p p2p_drive vss vss vdd vdd p2p sky130_fd_sc_hd__buf_2
 xbp2pb p2p_drive vss vss vdd vdd p2pb sky130_fd_sc_hd__inv_2
 xbp2n p2n_drive vss vss vdd vdd p2n sky130_fd_sc_hd__buf_2
@@ -50,9 +51,9 @@ xbp2nb p2n_drive vss vss vdd vdd p2nb sky130_fd_sc_hd__inv_2
 xbrst rst_drive vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 xbrstb rst_drive vss vss vdd vdd rstb sky130_fd_sc_hd__inv_2
 
-xdut1 vdd vss inp inn refp refn vcm p1e p1i p1ib p1sp p1spb p1sn p1snb p2 p2p p2pb p2n p2nb rst rstb
+xdut1 vdd vss inp inn refp refn vcm p1e p1i p1ib p1sp p1spb p1sn p1snb p2 p2b p2p p2pb p2n p2nb rst rstb
 + sump sumn outp outn switches1
-xdut2 vdd vss v1p v1n refp refn vcm p1e p1 p1b p2 p2p p2pb p2n p2nb rst rstb
+xdut2 vdd vss v1p v1n refp refn vcm p1e p1 p1b p2 p2b p2p p2pb p2n p2nb rst rstb
 + sump2 sumn2 outp2 outn2 switches2
 
 * test current into each switched plate
@@ -63,6 +64,9 @@ isamplen 0 xdut2.sample_n 0
 idacp 0 xdut2.dac_p 0
 idacn 0 xdut2.dac_n 0
 itopp 0 xdut1.top_p 0
+itopn 0 xdut1.top_n 0
+itop2p 0 xdut2.top_p 0
+itop2n 0 xdut2.top_n 0
 
 .control
 set num_threads=1
@@ -120,6 +124,27 @@ end
 alter idacp dc = 0
 alter idacn dc = 0
 
+* phase-2 top-plate gates to the summing nodes over the kick of the summing node
+alter vp2 dc = $vmax
+alter itopp dc = $itest
+alter itopn dc = $itest
+alter itop2p dc = $itest
+alter itop2n dc = $itest
+dc vsweep 0.9 1.2 0.01
+let rp = vecmax(v(xdut1.top_p) - v(sump)) / $itest
+let rn = vecmax(v(xdut1.top_n) - v(sumn)) / $itest
+let worst = 0.5 * (rp + rn + abs(rp - rn))
+set ron_sum = "$&worst"
+let rp = vecmax(v(xdut2.top_p) - v(sump2)) / $itest
+let rn = vecmax(v(xdut2.top_n) - v(sumn2)) / $itest
+let worst = 0.5 * (rp + rn + abs(rp - rn))
+set ron_sum2 = "$&worst"
+alter vp2 dc = 0
+alter itopp dc = 0
+alter itopn dc = 0
+alter itop2p dc = 0
+alter itop2n dc = 0
+
 * top-plate switch at vcm
 * it runs in weak inversion on ss_cold, so this reading exceeds its small-signal resistance
 alter vp1e dc = $vmax
@@ -132,6 +157,8 @@ echo "ron_input_ohm = $ron_input"
 echo "ron_ref_ohm = $ron_ref"
 echo "ron_v1_ohm = $ron_v1"
 echo "ron_vcm_ohm = $ron_vcm"
+echo "ron_sum_ohm = $ron_sum"
+echo "ron_sum2_ohm = $ron_sum2"
 .endc
 
 .end

@@ -4,7 +4,7 @@
 + rst rstb outp outn
 
 xamp vdd vss ib en sumn sump outp outn vcm p1 p1b p2 p2b ota
-xswitch vdd vss v1p v1n refp refn vcm p1e p1 p1b p2 p2p p2pb p2n p2nb rst rstb sump sumn outp outn
+xswitch vdd vss v1p v1n refp refn vcm p1e p1 p1b p2 p2b p2p p2pb p2n p2nb rst rstb sump sumn outp outn
 + switches2
 
 * wire load estimates

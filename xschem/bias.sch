@@ -129,7 +129,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MO1
 L=2
 W=8
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -141,12 +141,12 @@ C {devices/lab_pin.sym} 1820 -570 0 1 {name=l28 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l29 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l30 sig_type=std_logic lab=source3}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {ib1 finger kept on in slow mode, 5 uA} 1950 -620 0 0 0.2 0.2 {}
+T {ib1 fingers kept on in slow mode, 10 uA} 1950 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -750 0 0 {name=MS3
 L=0.15
 W=2
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -163,7 +163,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MO2
 L=2
 W=8
 nf=1
-mult=6
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -175,12 +175,12 @@ C {devices/lab_pin.sym} 1820 -270 0 1 {name=l36 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l37 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1820 -330 0 1 {name=l38 sig_type=std_logic lab=source4}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {three ib1 fingers, off in slow mode} 1950 -320 0 0 0.2 0.2 {}
+T {three times the slow fingers, off in slow mode} 1950 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -450 0 0 {name=MS4
 L=0.15
 W=2
 nf=1
-mult=6
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"

@@ -37,6 +37,8 @@ T {4/0.35: reset only, speed not needed} 60 2385 0 0 0.2 0.2 {}
 T {8/0.35: keeps the reset on with the ota output high} 360 2385 0 0 0.2 0.2 {}
 T {cs1, 4 units of 11.03 x 11.03 um (250 fF), c0 plate on the top node} 60 2705 0 0 0.2 0.2 {}
 T {ci1, 32 units of 250 fF, c0 plate on the summing node} 60 2865 0 0 0.2 0.2 {}
+T {40/0.35: area of Mtsp so the injections cancel, conducts when the top plate kicks high} 660 465 0 0 0.2 0.2 {}
+T {40/0.35: as Mtspp} 660 2385 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 140 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 180 0 0 {name=p3 lab=inp}
@@ -52,6 +54,7 @@ C {devices/ipin.sym} -200 540 0 0 {name=p12 lab=p1spb}
 C {devices/ipin.sym} -200 580 0 0 {name=p13 lab=p1sn}
 C {devices/ipin.sym} -200 620 0 0 {name=p14 lab=p1snb}
 C {devices/ipin.sym} -200 660 0 0 {name=p15 lab=p2}
+C {devices/ipin.sym} -200 1100 0 0 {name=p26 lab=p2b}
 C {devices/ipin.sym} -200 700 0 0 {name=p16 lab=p2p}
 C {devices/ipin.sym} -200 740 0 0 {name=p17 lab=p2pb}
 C {devices/ipin.sym} -200 780 0 0 {name=p18 lab=p2n}
@@ -782,3 +785,39 @@ C {devices/lab_pin.sym} 100 3650 0 0 {name=l254 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3620 0 0 {name=Cin32 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 3590 0 0 {name=l255 lab=sumn}
 C {devices/lab_pin.sym} 400 3650 0 0 {name=l256 lab=outn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 420 0 0 {name=Mtspp
+L=0.35
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 450 0 1 {name=l257 lab=top_p}
+C {devices/lab_pin.sym} 680 420 0 0 {name=l258 lab=p2b}
+C {devices/lab_pin.sym} 720 390 0 1 {name=l259 lab=sump}
+C {devices/lab_pin.sym} 720 420 0 1 {name=l260 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2340 0 0 {name=Mtsnp
+L=0.35
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 2370 0 1 {name=l261 lab=top_n}
+C {devices/lab_pin.sym} 680 2340 0 0 {name=l262 lab=p2b}
+C {devices/lab_pin.sym} 720 2310 0 1 {name=l263 lab=sumn}
+C {devices/lab_pin.sym} 720 2340 0 1 {name=l264 lab=vdd}

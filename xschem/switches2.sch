@@ -35,6 +35,8 @@ T {8/0.35: keeps the reset on with the ota output high} 1560 1425 0 0 0.2 0.2 {}
 T {c2s, 4 units of 7.755 x 7.755 um (125 fF), c0 plate on the top node} 60 1745 0 0 0.2 0.2 {}
 T {c2d, one 125 fF unit} 1260 1745 0 0 0.2 0.2 {}
 T {ci2, 12 units of 125 fF, c0 plate on the summing node} 60 1905 0 0 0.2 0.2 {}
+T {20/0.35: area of Mtsp so the injections cancel, conducts when the top plate kicks high} 60 465 0 0 0.2 0.2 {}
+T {20/0.35: as Mtspp} 60 1585 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 140 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 180 0 0 {name=p3 lab=v1p}
@@ -46,6 +48,7 @@ C {devices/ipin.sym} -200 380 0 0 {name=p8 lab=p1e}
 C {devices/ipin.sym} -200 420 0 0 {name=p9 lab=p1}
 C {devices/ipin.sym} -200 460 0 0 {name=p10 lab=p1b}
 C {devices/ipin.sym} -200 500 0 0 {name=p11 lab=p2}
+C {devices/ipin.sym} -200 940 0 0 {name=p22 lab=p2b}
 C {devices/ipin.sym} -200 540 0 0 {name=p12 lab=p2p}
 C {devices/ipin.sym} -200 580 0 0 {name=p13 lab=p2pb}
 C {devices/ipin.sym} -200 620 0 0 {name=p14 lab=p2n}
@@ -590,3 +593,39 @@ C {devices/lab_pin.sym} 1300 2050 0 0 {name=l162 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2020 0 0 {name=Cin12 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1990 0 0 {name=l163 lab=sumn}
 C {devices/lab_pin.sym} 1600 2050 0 0 {name=l164 lab=outn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 420 0 0 {name=Mtspp
+L=0.35
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 450 0 1 {name=l165 lab=top_p}
+C {devices/lab_pin.sym} 80 420 0 0 {name=l166 lab=p2b}
+C {devices/lab_pin.sym} 120 390 0 1 {name=l167 lab=sump}
+C {devices/lab_pin.sym} 120 420 0 1 {name=l168 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1540 0 0 {name=Mtsnp
+L=0.35
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1570 0 1 {name=l169 lab=top_n}
+C {devices/lab_pin.sym} 80 1540 0 0 {name=l170 lab=p2b}
+C {devices/lab_pin.sym} 120 1510 0 1 {name=l171 lab=sumn}
+C {devices/lab_pin.sym} 120 1540 0 1 {name=l172 lab=vdd}
