@@ -7,6 +7,7 @@ settle: first integrator, half-full-scale, test-mode and peak steps, each in one
 .param test_mode=0
 .param ones=1
 .param period=390.625n
+* the differential output repeats from the third cycle, so eight warm-up cycles are enough
 .param warmup=8
 .param t_long={(warmup + 0.5) * period}
 .param t_stop={t_long + 2.2u}
@@ -24,8 +25,8 @@ vhold hold_ideal 0 pwl(0 {vdd} {t_long + period / 4} {vdd} {t_long + period / 4 
 xhold hold_ideal hold vddio 0 host_driver
 xgate_clk clk_free hold 0 0 vddio vddio clk sky130_fd_sc_hd__and2_1
 
-* the loop bit repeats `ones` cycles of 1 and one of 0, so the output returns to its start every
-* pattern, and it is 0 in the last cycle (warmup must be a multiple of ones + 1)
+* the loop bit is 1 for `ones` cycles and 0 for one, so each pattern brings the output back to
+* its start. warmup must be a multiple of ones + 1, so that y is 0 in the last cycle.
 vbit bit_ideal 0 pulse(0 {vdd} {period + 30n} 2n 2n {ones * period - 2n} {(ones + 1) * period})
 xbit bit_ideal bit_free vddio 0 host_driver
 xgate_bit bit_free hold 0 0 vddio vddio y sky130_fd_sc_hd__and2_1

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {20/0.35: about 3 kohm at vcm on ss_cold, cs1 still settles early in phase 1} 60 145 0 0 0.2 0.2 {}
-T {40/0.35: carries the phase-2 charge, 1.6 kohm at vcm on ss_cold} 360 145 0 0 0.2 0.2 {}
+T {40/0.35: nmos half of the phase-2 gate, conducts when the top plate kicks low} 360 145 0 0 0.2 0.2 {}
 T {8/0.35: conducts the low half of 0.5 to 1.3 V} 660 145 0 0 0.2 0.2 {}
 T {16/0.35: conducts the top half, gate under 1.4 kohm at ss_cold} 960 145 0 0 0.2 0.2 {}
 T {8/0.35: as the input gate} 1260 145 0 0 0.2 0.2 {}
@@ -22,7 +22,7 @@ T {8/0.35: keeps the reset on with the ota output high} 360 465 0 0 0.2 0.2 {}
 T {cs1, 4 units of 11.03 x 11.03 um (250 fF), c0 plate on the top node} 60 785 0 0 0.2 0.2 {}
 T {ci1, 32 units of 250 fF, c0 plate on the summing node} 60 945 0 0 0.2 0.2 {}
 T {20/0.35: about 3 kohm at vcm on ss_cold, cs1 still settles early in phase 1} 60 2065 0 0 0.2 0.2 {}
-T {40/0.35: carries the phase-2 charge, 1.6 kohm at vcm on ss_cold} 360 2065 0 0 0.2 0.2 {}
+T {40/0.35: nmos half of the phase-2 gate, conducts when the top plate kicks low} 360 2065 0 0 0.2 0.2 {}
 T {8/0.35: conducts the low half of 0.5 to 1.3 V} 660 2065 0 0 0.2 0.2 {}
 T {16/0.35: conducts the top half, gate under 1.4 kohm at ss_cold} 960 2065 0 0 0.2 0.2 {}
 T {8/0.35: as the input gate} 1260 2065 0 0 0.2 0.2 {}
