@@ -53,11 +53,11 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# the whole modulator at tt, one run of each system bench
+# the whole modulator at tt, one run of each system bench, and one table naming each bench
 main: all
 	signoff sim signoff/nanotest.toml wake_fast convert_slow stimulus_tt powerdown \
 		--corner tt --samples 0 -j 4 --out build/signoff/main
-	@cat build/signoff/main/spec/table.md
+	@$(PYTHON) -m nanotest.table build/signoff/main/spec/values.csv signoff/nanotest.toml
 
 # test mode at ss_cold with the integrator peaks, outside CI; the environment is that corner's.
 # track_stimulus is held at tt only, so a miss here is reported and the peaks still printed;

@@ -18,10 +18,7 @@ xstim stim_ideal stim vddio 0 host_driver
 xdut vdd 0 inp inn refp refn vcm clk en fast test stim bitout sd2_modulator
 xcapture clkb bitout captured vddio 0 host_capture
 
-* the long system runs use ngspice's default relative tolerance and a loose truncation-error
-* tolerance, so that breakpoints and convergence set the steps; against reltol = 1e-4 a 20 us
-* run of the modulator kept v1 within 0.2 mV at every sampling instant
-.option reltol=1e-3 trtol=20 klu
+.include system.spice
 
 .tran 5n 444u 0 80n
 

@@ -42,8 +42,7 @@ xint2 vdd 0 v1p v1n refp refn vcm ib2 en p1 p1b p1e p2 p2b p2p p2pb p2n p2nb
 + rst rstb v2p v2n integrator2
 xcompare vdd 0 v2p v2n p1e en q qb comparator
 
-* a loose truncation-error tolerance, as in the system runs
-.option reltol=1e-3 trtol=20 klu
+.include system.spice
 .tran 1n {t_stop} 0 5n
 .meas tran v2p_0 find v(v2p) at={t_first}
 .meas tran v2n_0 find v(v2n) at={t_first}

@@ -26,12 +26,11 @@ rload_overload overload 0 1meg
 xdut vdd 0 inp inn refp refn vcm clk en fast test stim bitout sd2_modulator
 xcapture clkb bitout captured vddio 0 host_capture
 
-* the long system runs use ngspice's default relative tolerance and a loose truncation-error
-* tolerance, so that breakpoints and convergence set the steps; against reltol = 1e-4 a 20 us
-* run of the modulator kept v1 within 0.2 mV at every sampling instant
+.include system.spice
+
 * any XSPICE instance makes ngspice take the truncation tolerance from xtrtol, whose default
-* steps every clock edge in 20 ps pieces, so it is set beside trtol
-.option reltol=1e-3 trtol=20 xtrtol=20 klu
+* steps every clock edge in 20 ps pieces, so it is set to the same value as trtol
+.option xtrtol=3
 
 .tran 2n 412u 0 20n
 
