@@ -5,34 +5,137 @@ K {}
 V {}
 S {}
 E {}
-T {no evaluation while disabled} 60 145 0 0 0.2 0.2 {}
-T {inv_2: tail and four precharge gates} 380 145 0 0 0.2 0.2 {}
-T {4/0.15: fast discharge of the drain nodes} 60 465 0 0 0.2 0.2 {}
-T {4/0.5: area sets the offset, width the kick-back} 380 465 0 0 0.2 0.2 {}
-T {2/0.15: latch gain} 60 625 0 0 0.2 0.2 {}
-T {2/0.15: restores the losing side} 700 625 0 0 0.2 0.2 {}
-T {1/0.15: precharge within the low phase} 60 785 0 0 0.2 0.2 {}
-T {drain nodes precharged too, so no memory of the last decision} 700 785 0 0 0.2 0.2 {}
-T {buffers keep the latch state off the strongarm nodes} 60 1105 0 0 0.2 0.2 {}
-T {third input tied high to match the reset side} 700 1105 0 0 0.2 0.2 {}
-T {enable low forces q = 0} 1020 1105 0 0 0.2 0.2 {}
-T {inv_2: flip-flop and clock generator load} 1340 1105 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -200 100 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -200 140 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -200 180 0 0 {name=p3 lab=inp}
-C {devices/ipin.sym} -200 220 0 0 {name=p4 lab=inn}
-C {devices/ipin.sym} -200 260 0 0 {name=p5 lab=clk}
-C {devices/ipin.sym} -200 300 0 0 {name=p6 lab=en}
-C {devices/opin.sym} -200 340 0 0 {name=p7 lab=q}
-C {devices/opin.sym} -200 380 0 0 {name=p8 lab=qb}
-C {sky130_stdcells/nand2_1.sym} 100 100 0 0 {name=xclkn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 40 80 0 0 {name=l1 lab=clk}
-C {devices/lab_pin.sym} 40 120 0 0 {name=l2 lab=en}
-C {devices/lab_pin.sym} 160 100 0 1 {name=l3 lab=clkn}
-C {sky130_stdcells/inv_2.sym} 420 100 0 0 {name=xclki VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 100 0 0 {name=l4 lab=clkn}
-C {devices/lab_pin.sym} 460 100 0 1 {name=l5 lab=clki}
-C {sky130_fd_pr/nfet_01v8.sym} 100 420 0 0 {name=Mtail
+T {4/0.15: fast discharge} 12 308 0 0 0.2 0.2 {}
+T {of the drain nodes} 12 322 0 0 0.2 0.2 {}
+T {4/0.5: area sets the offset,} -188 148 0 0 0.2 0.2 {}
+T {width the kick-back} -188 162 0 0 0.2 0.2 {}
+T {as Minp} 188 148 0 1 0.2 0.2 {}
+T {2/0.15: latch gain} -212 -2 0 1 0.2 0.2 {}
+T {as Mlnp} 212 -2 0 0 0.2 0.2 {}
+T {2/0.15: restores} -212 -252 0 1 0.2 0.2 {}
+T {the losing side} -212 -238 0 1 0.2 0.2 {}
+T {as Mlpp} 212 -252 0 0 0.2 0.2 {}
+T {1/0.15: precharge within} -468 -252 0 0 0.2 0.2 {}
+T {the low phase} -468 -238 0 0 0.2 0.2 {}
+T {as Mrlp} 468 -252 0 1 0.2 0.2 {}
+T {1/0.15: drain nodes precharged} -688 -252 0 0 0.2 0.2 {}
+T {too, so no memory of the} -688 -238 0 0 0.2 0.2 {}
+T {last decision} -688 -224 0 0 0.2 0.2 {}
+T {as Mrdp} 688 -252 0 1 0.2 0.2 {}
+T {no evaluation while disabled} -680 330 0 0 0.2 0.2 {}
+T {inv_2: tail and four} -460 310 0 0 0.2 0.2 {}
+T {precharge gates} -460 324 0 0 0.2 0.2 {}
+T {buffers keep the latch state} 960 -210 0 0 0.2 0.2 {}
+T {off the strongarm nodes} 960 -196 0 0 0.2 0.2 {}
+T {third input tied high} 1140 -190 0 0 0.2 0.2 {}
+T {to match the reset side} 1140 -176 0 0 0.2 0.2 {}
+T {enable low forces q = 0} 1140 150 0 0 0.2 0.2 {}
+T {inv_2: flip-flop and clock} 1340 150 0 0 0.2 0.2 {}
+T {generator load} 1340 164 0 0 0.2 0.2 {}
+N -1160 -360 -700 -360 {lab=vdd}
+N -1160 400 0 400 {lab=vss}
+N -200 -310 -200 -360 {lab=vdd}
+N -200 -280 -270 -280 {lab=vdd}
+N 200 -310 200 -360 {lab=vdd}
+N 200 -280 270 -280 {lab=vdd}
+N -480 -310 -480 -360 {lab=vdd}
+N -480 -280 -410 -280 {lab=vdd}
+N 480 -310 480 -360 {lab=vdd}
+N 480 -280 410 -280 {lab=vdd}
+N -700 -310 -700 -360 {lab=vdd}
+N -700 -280 -630 -280 {lab=vdd}
+N 700 -310 700 -360 {lab=vdd}
+N 700 -280 630 -280 {lab=vdd}
+N 0 310 0 400 {lab=vss}
+N 0 280 70 280 {lab=vss}
+N -200 120 -130 120 {lab=vss}
+N 200 120 130 120 {lab=vss}
+N -200 -30 -270 -30 {lab=vss}
+N 200 -30 270 -30 {lab=vss}
+N -200 -250 -200 -200 {lab=latch_p}
+N -480 -250 -480 -200 {lab=latch_p}
+N -480 -200 -200 -200 {lab=latch_p}
+N -200 0 -200 40 {lab=drain_p}
+N -700 -250 -700 40 {lab=drain_p}
+N -700 40 -600 40 {lab=drain_p}
+N -200 150 -200 190 {lab=tail}
+N -200 190 -100 190 {lab=tail}
+N 200 -250 200 -200 {lab=latch_n}
+N 480 -250 480 -200 {lab=latch_n}
+N 480 -200 200 -200 {lab=latch_n}
+N 200 0 200 40 {lab=drain_n}
+N 700 -250 700 40 {lab=drain_n}
+N 700 40 540 40 {lab=drain_n}
+N 200 150 200 190 {lab=tail}
+N 200 190 0 190 {lab=tail}
+N 0 250 0 190 {lab=tail}
+N -160 -280 -160 -125 {lab=latch_n}
+N 160 -280 160 -165 {lab=latch_p}
+N -200 -165 160 -165 {lab=latch_p}
+N 200 -125 -160 -125 {lab=latch_n}
+N -240 120 -960 120 {lab=inp}
+N 240 120 960 120 {lab=inn}
+N -680 260 -960 260 {lab=clk}
+N -680 300 -960 300 {lab=en}
+N -560 280 -510 280 {lab=clkn}
+N -380 280 -210 280 {lab=clki}
+N -200 -90 -260 -90 {lab=latch_p}
+N 200 -90 260 -90 {lab=latch_n}
+N 960 -140 920 -140 {lab=latch_p}
+N 960 60 920 60 {lab=latch_n}
+N 1040 -140 1090 -140 {lab=setb}
+N 1040 60 1090 60 {lab=resetb}
+N 1260 -100 1280 -100 {lab=state}
+N 1280 -100 1300 -100 {lab=state}
+N 1260 100 1280 100 {lab=stateb}
+N 1280 100 1300 100 {lab=stateb}
+N 1280 -100 1280 -30 {lab=state}
+N 1280 -30 1120 30 {lab=state}
+N 1120 30 1120 100 {lab=state}
+N 1120 100 1140 100 {lab=state}
+N 1280 100 1280 30 {lab=stateb}
+N 1280 30 1090 -30 {lab=stateb}
+N 1090 -30 1090 -100 {lab=stateb}
+N 1090 -100 1140 -100 {lab=stateb}
+N 1420 -100 1440 -100 {lab=qb}
+N 1420 100 1440 100 {lab=q}
+N -480 -360 -200 -360 {lab=vdd}
+N -700 -360 -480 -360 {lab=vdd}
+N 0 400 1500 400 {lab=vss}
+N -200 -165 -200 -90 {lab=latch_p}
+N -200 -200 -200 -165 {lab=latch_p}
+N -200 40 -200 90 {lab=drain_p}
+N -600 40 -200 40 {lab=drain_p}
+N 200 -90 200 -60 {lab=latch_n}
+N 200 -200 200 -125 {lab=latch_n}
+N 200 40 200 90 {lab=drain_n}
+N 540 40 200 40 {lab=drain_n}
+N -160 -125 -160 -30 {lab=latch_n}
+N 160 -165 160 -30 {lab=latch_p}
+N 1300 -100 1340 -100 {lab=state}
+N 1300 100 1340 100 {lab=stateb}
+N 480 -360 700 -360 {lab=vdd}
+N -200 -360 200 -360 {lab=vdd}
+N -200 -90 -200 -60 {lab=latch_p}
+N 200 -125 200 -90 {lab=latch_n}
+N 700 -360 1500 -360 {lab=vdd}
+N 200 -360 480 -360 {lab=vdd}
+N -100 190 0 190 {lab=tail}
+N -510 280 -460 280 {lab=clkn}
+N -210 280 -40 280 {lab=clki}
+N 1090 -140 1140 -140 {lab=setb}
+N 1090 60 1140 60 {lab=resetb}
+C {devices/iopin.sym} -1160 -360 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1160 400 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -960 120 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} 960 120 0 1 {name=p4 lab=inn}
+C {devices/ipin.sym} -960 260 0 0 {name=p5 lab=clk}
+C {devices/ipin.sym} -960 300 0 0 {name=p6 lab=en}
+C {devices/opin.sym} 1440 100 0 0 {name=p7 lab=q}
+C {devices/opin.sym} 1440 -100 0 0 {name=p8 lab=qb}
+C {sky130_stdcells/nand2_1.sym} -620 280 0 0 {name=xclkn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} -420 280 0 0 {name=xclki VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_fd_pr/nfet_01v8.sym} -20 280 0 0 {name=Mtail
 L=0.15
 W=4
 nf=1
@@ -46,11 +149,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 390 0 1 {name=l6 lab=tail}
-C {devices/lab_pin.sym} 80 420 0 0 {name=l7 lab=clki}
-C {devices/lab_pin.sym} 120 450 0 1 {name=l8 lab=vss}
-C {devices/lab_pin.sym} 120 420 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 420 420 0 0 {name=Minp
+C {sky130_fd_pr/nfet_01v8.sym} -220 120 0 0 {name=Minp
 L=0.5
 W=4
 nf=1
@@ -64,11 +163,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 390 0 1 {name=l10 lab=drain_p}
-C {devices/lab_pin.sym} 400 420 0 0 {name=l11 lab=inp}
-C {devices/lab_pin.sym} 440 450 0 1 {name=l12 lab=tail}
-C {devices/lab_pin.sym} 440 420 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 740 420 0 0 {name=Minn
+C {sky130_fd_pr/nfet_01v8.sym} 220 120 0 1 {name=Minn
 L=0.5
 W=4
 nf=1
@@ -82,11 +177,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 390 0 1 {name=l14 lab=drain_n}
-C {devices/lab_pin.sym} 720 420 0 0 {name=l15 lab=inn}
-C {devices/lab_pin.sym} 760 450 0 1 {name=l16 lab=tail}
-C {devices/lab_pin.sym} 760 420 0 1 {name=l17 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 580 0 0 {name=Mlnp
+C {sky130_fd_pr/nfet_01v8.sym} -180 -30 0 1 {name=Mlnp
 L=0.15
 W=2
 nf=1
@@ -100,11 +191,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 550 0 1 {name=l18 lab=latch_p}
-C {devices/lab_pin.sym} 80 580 0 0 {name=l19 lab=latch_n}
-C {devices/lab_pin.sym} 120 610 0 1 {name=l20 lab=drain_p}
-C {devices/lab_pin.sym} 120 580 0 1 {name=l21 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 420 580 0 0 {name=Mlnn
+C {sky130_fd_pr/nfet_01v8.sym} 180 -30 0 0 {name=Mlnn
 L=0.15
 W=2
 nf=1
@@ -118,11 +205,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 550 0 1 {name=l22 lab=latch_n}
-C {devices/lab_pin.sym} 400 580 0 0 {name=l23 lab=latch_p}
-C {devices/lab_pin.sym} 440 610 0 1 {name=l24 lab=drain_n}
-C {devices/lab_pin.sym} 440 580 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 740 580 0 0 {name=Mlpp
+C {sky130_fd_pr/pfet_01v8.sym} -180 -280 0 1 {name=Mlpp
 L=0.15
 W=2
 nf=1
@@ -136,11 +219,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 610 0 1 {name=l26 lab=latch_p}
-C {devices/lab_pin.sym} 720 580 0 0 {name=l27 lab=latch_n}
-C {devices/lab_pin.sym} 760 550 0 1 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 760 580 0 1 {name=l29 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 580 0 0 {name=Mlpn
+C {sky130_fd_pr/pfet_01v8.sym} 180 -280 0 0 {name=Mlpn
 L=0.15
 W=2
 nf=1
@@ -154,11 +233,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 610 0 1 {name=l30 lab=latch_n}
-C {devices/lab_pin.sym} 1040 580 0 0 {name=l31 lab=latch_p}
-C {devices/lab_pin.sym} 1080 550 0 1 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} 1080 580 0 1 {name=l33 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 740 0 0 {name=Mrlp
+C {sky130_fd_pr/pfet_01v8.sym} -500 -280 0 0 {name=Mrlp
 L=0.15
 W=1
 nf=1
@@ -172,11 +247,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 770 0 1 {name=l34 lab=latch_p}
-C {devices/lab_pin.sym} 80 740 0 0 {name=l35 lab=clki}
-C {devices/lab_pin.sym} 120 710 0 1 {name=l36 lab=vdd}
-C {devices/lab_pin.sym} 120 740 0 1 {name=l37 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 420 740 0 0 {name=Mrln
+C {sky130_fd_pr/pfet_01v8.sym} 500 -280 0 1 {name=Mrln
 L=0.15
 W=1
 nf=1
@@ -190,11 +261,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 770 0 1 {name=l38 lab=latch_n}
-C {devices/lab_pin.sym} 400 740 0 0 {name=l39 lab=clki}
-C {devices/lab_pin.sym} 440 710 0 1 {name=l40 lab=vdd}
-C {devices/lab_pin.sym} 440 740 0 1 {name=l41 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 740 740 0 0 {name=Mrdp
+C {sky130_fd_pr/pfet_01v8.sym} -720 -280 0 0 {name=Mrdp
 L=0.15
 W=1
 nf=1
@@ -208,11 +275,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 770 0 1 {name=l42 lab=drain_p}
-C {devices/lab_pin.sym} 720 740 0 0 {name=l43 lab=clki}
-C {devices/lab_pin.sym} 760 710 0 1 {name=l44 lab=vdd}
-C {devices/lab_pin.sym} 760 740 0 1 {name=l45 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 740 0 0 {name=Mrdn
+C {sky130_fd_pr/pfet_01v8.sym} 720 -280 0 1 {name=Mrdn
 L=0.15
 W=1
 nf=1
@@ -226,29 +289,39 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 770 0 1 {name=l46 lab=drain_n}
-C {devices/lab_pin.sym} 1040 740 0 0 {name=l47 lab=clki}
-C {devices/lab_pin.sym} 1080 710 0 1 {name=l48 lab=vdd}
-C {devices/lab_pin.sym} 1080 740 0 1 {name=l49 lab=vdd}
-C {sky130_stdcells/buf_1.sym} 100 1060 0 0 {name=xsetb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 1060 0 0 {name=l50 lab=latch_p}
-C {devices/lab_pin.sym} 140 1060 0 1 {name=l51 lab=setb}
-C {sky130_stdcells/buf_1.sym} 420 1060 0 0 {name=xresetb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 1060 0 0 {name=l52 lab=latch_n}
-C {devices/lab_pin.sym} 460 1060 0 1 {name=l53 lab=resetb}
-C {sky130_stdcells/nand3_1.sym} 740 1060 0 0 {name=xset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 680 1020 0 0 {name=l54 lab=setb}
-C {devices/lab_pin.sym} 680 1060 0 0 {name=l55 lab=stateb}
-C {devices/lab_pin.sym} 680 1100 0 0 {name=l56 lab=vdd}
-C {devices/lab_pin.sym} 800 1060 0 1 {name=l57 lab=state}
-C {sky130_stdcells/nand3_1.sym} 1060 1060 0 0 {name=xreset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1000 1020 0 0 {name=l58 lab=resetb}
-C {devices/lab_pin.sym} 1000 1060 0 0 {name=l59 lab=state}
-C {devices/lab_pin.sym} 1000 1100 0 0 {name=l60 lab=en}
-C {devices/lab_pin.sym} 1120 1060 0 1 {name=l61 lab=stateb}
-C {sky130_stdcells/inv_2.sym} 1380 1060 0 0 {name=xq VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1340 1060 0 0 {name=l62 lab=stateb}
-C {devices/lab_pin.sym} 1420 1060 0 1 {name=l63 lab=q}
-C {sky130_stdcells/inv_2.sym} 100 1220 0 0 {name=xqb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 1220 0 0 {name=l64 lab=state}
-C {devices/lab_pin.sym} 140 1220 0 1 {name=l65 lab=qb}
+C {sky130_stdcells/buf_1.sym} 1000 -140 0 0 {name=xsetb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_1.sym} 1000 60 0 0 {name=xresetb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_1.sym} 1200 -100 0 0 {name=xset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_1.sym} 1200 100 0 0 {name=xreset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1380 100 0 0 {name=xq VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1380 -100 0 0 {name=xqb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -270 -280 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 270 -280 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -410 -280 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 410 -280 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -630 -280 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 630 -280 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 70 280 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -130 120 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 130 120 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -270 -30 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 270 -30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -520 -280 0 0 {name=l12 sig_type=std_logic lab=clki}
+C {devices/lab_pin.sym} 520 -280 0 1 {name=l13 sig_type=std_logic lab=clki}
+C {devices/lab_pin.sym} -740 -280 0 0 {name=l14 sig_type=std_logic lab=clki}
+C {devices/lab_pin.sym} 740 -280 0 1 {name=l15 sig_type=std_logic lab=clki}
+C {devices/lab_pin.sym} -260 -90 0 0 {name=l16 sig_type=std_logic lab=latch_p}
+C {devices/lab_pin.sym} 260 -90 0 1 {name=l17 sig_type=std_logic lab=latch_n}
+C {devices/lab_pin.sym} 920 -140 0 0 {name=l18 sig_type=std_logic lab=latch_p}
+C {devices/lab_pin.sym} 920 60 0 0 {name=l19 sig_type=std_logic lab=latch_n}
+C {devices/lab_pin.sym} 1140 -60 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 140 0 0 {name=l21 sig_type=std_logic lab=en}
+C {devices/lab_wire.sym} 1300 -100 0 0 {name=l22 sig_type=std_logic lab=state}
+C {devices/lab_wire.sym} 1300 100 0 0 {name=l23 sig_type=std_logic lab=stateb}
+C {devices/lab_wire.sym} -600 40 0 0 {name=l24 sig_type=std_logic lab=drain_p}
+C {devices/lab_wire.sym} 540 40 0 0 {name=l25 sig_type=std_logic lab=drain_n}
+C {devices/lab_wire.sym} -100 190 0 0 {name=l26 sig_type=std_logic lab=tail}
+C {devices/lab_wire.sym} -510 280 0 0 {name=l27 sig_type=std_logic lab=clkn}
+C {devices/lab_wire.sym} -210 280 0 0 {name=l28 sig_type=std_logic lab=clki}
+C {devices/lab_wire.sym} 1090 -140 0 0 {name=l29 sig_type=std_logic lab=setb}
+C {devices/lab_wire.sym} 1090 60 0 0 {name=l30 sig_type=std_logic lab=resetb}
