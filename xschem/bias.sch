@@ -4,14 +4,193 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -600 -800 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -600 -770 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -600 -720 0 0 {name=p3 lab=en}
-C {devices/ipin.sym} -600 -690 0 0 {name=p4 lab=fast}
-C {devices/opin.sym} -500 -720 0 0 {name=p5 lab=ib1}
-C {devices/opin.sym} -500 -690 0 0 {name=p6 lab=ib2}
-T {beta multiplier} -600 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP1
+T {one 2 um switch per 2.5 uA unit} -12 -372 0 1 0.2 0.2 {}
+T {keeps every source drop equal} -12 -358 0 1 0.2 0.2 {}
+T {as MS1} 212 -372 0 0 0.2 0.2 {}
+T {two 2.5 uA units, l = 2 um} -12 -226 0 1 0.2 0.2 {}
+T {for output resistance} -12 -212 0 1 0.2 0.2 {}
+T {matches MP1} 212 -226 0 0 0.2 0.2 {}
+T {w/l = 20 in all keeps it} 12 128 0 0 0.2 0.2 {}
+T {near weak inversion, which} 12 142 0 0 0.2 0.2 {}
+T {narrows the corner spread} 12 156 0 0 0.2 0.2 {}
+T {four times MN1} 212 128 0 0 0.2 0.2 {}
+T {about 10 kohm for 5 uA at tt} 215 290 0 0 0.2 0.2 {}
+T {holds every mirror gate at vdd} 432 -302 0 0 0.2 0.2 {}
+T {when off, carries no current} 432 -288 0 0 0.2 0.2 {}
+T {minimum size,} -238 128 0 0 0.2 0.2 {}
+T {carries no current} -238 142 0 0 0.2 0.2 {}
+T {minimum size,} -588 128 0 0 0.2 0.2 {}
+T {carries no current} -588 142 0 0 0.2 0.2 {}
+T {holds the ota reference} 1012 128 0 0 0.2 0.2 {}
+T {gate at 0 V when off} 1012 142 0 0 0.2 0.2 {}
+T {as ME4} 1632 128 0 0 0.2 0.2 {}
+T {ib1 fingers kept on} 672 -226 0 0 0.2 0.2 {}
+T {in slow mode, 10 uA} 672 -212 0 0 0.2 0.2 {}
+T {three times the slow} 912 -226 0 0 0.2 0.2 {}
+T {fingers, off in slow mode} 912 -212 0 0 0.2 0.2 {}
+T {ib2 finger kept on} 1152 -226 0 0 0.2 0.2 {}
+T {in slow mode, 2.5 uA} 1152 -212 0 0 0.2 0.2 {}
+T {three ib2 fingers,} 1392 -226 0 0 0.2 0.2 {}
+T {off in slow mode} 1392 -212 0 0 0.2 0.2 {}
+T {one switch unit} 672 -372 0 0 0.2 0.2 {}
+T {per mirror unit} 672 -358 0 0 0.2 0.2 {}
+T {one switch unit} 912 -372 0 0 0.2 0.2 {}
+T {per mirror unit} 912 -358 0 0 0.2 0.2 {}
+T {one switch unit} 1152 -372 0 0 0.2 0.2 {}
+T {per mirror unit} 1152 -358 0 0 0.2 0.2 {}
+T {one switch unit} 1392 -372 0 0 0.2 0.2 {}
+T {per mirror unit} 1392 -358 0 0 0.2 0.2 {}
+T {cuts the pull-up when} -868 -372 0 0 0.2 0.2 {}
+T {off, minimum size} -868 -358 0 0 0.2 0.2 {}
+T {weak pull-up, 10 to 700 nA} -868 -222 0 0 0.2 0.2 {}
+T {once running because its} -868 -208 0 0 0.2 0.2 {}
+T {gate sits on n1} -868 -194 0 0 0.2 0.2 {}
+T {one MN1 unit, about 1.2 uA,} -868 128 0 0 0.2 0.2 {}
+T {pulls kick low once the} -868 142 0 0 0.2 0.2 {}
+T {core runs} -868 156 0 0 0.2 0.2 {}
+T {pulls p1 down at start, small} -428 -72 0 0 0.2 0.2 {}
+T {to keep the first overshoot} -428 -58 0 0 0.2 0.2 {}
+T {under 4x} -428 -44 0 0 0.2 0.2 {}
+T {kit inverter, drives only gates} -1140 -270 0 0 0.2 0.2 {}
+T {fast_b is low only when} -1140 -60 0 0 0.2 0.2 {}
+T {enabled in fast mode} -1140 -46 0 0 0.2 0.2 {}
+T {control} -1250 -470 0 0 0.3 0.3 {}
+T {start-up} -940 -470 0 0 0.3 0.3 {}
+T {beta multiplier} -200 -470 0 0 0.3 0.3 {}
+T {output mirrors} 600 -470 0 0 0.3 0.3 {}
+N -1300 -500 -880 -500 {lab=vdd}
+N -1300 420 -880 420 {lab=vss}
+N -1200 -300 -1140 -300 {lab=en}
+N -1200 -300 -1200 -120 {lab=en}
+N -1200 -120 -1160 -120 {lab=en}
+N -1200 -80 -1160 -80 {lab=fast}
+N -1060 -300 -1000 -300 {lab=en_b}
+N -1040 -100 -980 -100 {lab=fast_b}
+N -880 -430 -880 -500 {lab=vdd}
+N -880 -400 -810 -400 {lab=vdd}
+N -880 -370 -880 -320 {lab=pullup}
+N -880 -250 -810 -250 {lab=vdd}
+N -880 -220 -880 -100 {lab=kick}
+N -880 100 -810 100 {lab=vss}
+N -880 130 -880 420 {lab=vss}
+N -600 70 -600 0 {lab=kick}
+N -600 0 -880 0 {lab=kick}
+N -600 100 -530 100 {lab=vss}
+N -600 130 -600 420 {lab=vss}
+N -880 -100 -680 -100 {lab=kick}
+N -440 -100 -370 -100 {lab=vss}
+N -440 -70 -440 420 {lab=vss}
+N -440 -130 -440 -170 {lab=p1}
+N 0 -430 0 -500 {lab=vdd}
+N 0 -400 -70 -400 {lab=vdd}
+N 200 -430 200 -500 {lab=vdd}
+N 200 -400 270 -400 {lab=vdd}
+N 0 -370 0 -320 {lab=source1}
+N 200 -370 200 -320 {lab=source2}
+N 0 -250 -70 -250 {lab=vdd}
+N 200 -250 270 -250 {lab=vdd}
+N 0 -220 0 -80 {lab=n1}
+N 0 50 0 70 {lab=n1}
+N 200 -220 200 -170 {lab=p1}
+N 200 -170 200 -50 {lab=p1}
+N -40 100 -40 50 {lab=n1}
+N -40 50 0 50 {lab=n1}
+N 160 50 160 100 {lab=n1}
+N 0 100 70 100 {lab=vss}
+N 200 100 270 100 {lab=vss}
+N 0 130 0 420 {lab=vss}
+N 200 130 200 180 {lab=degen}
+N 200 280 200 420 {lab=vss}
+N 180 250 130 250 {lab=vss}
+N -250 70 -250 50 {lab=n1}
+N -250 50 -40 50 {lab=n1}
+N -250 100 -180 100 {lab=vss}
+N -250 130 -250 420 {lab=vss}
+N 420 -360 420 -500 {lab=vdd}
+N 420 -330 490 -330 {lab=vdd}
+N 420 -300 420 -170 {lab=p1}
+N 40 -250 40 -170 {lab=p1}
+N 160 -250 160 -170 {lab=p1}
+N 660 -430 660 -500 {lab=vdd}
+N 660 -400 730 -400 {lab=vdd}
+N 660 -250 730 -250 {lab=vdd}
+N 660 -370 660 -320 {lab=source3}
+N 620 -250 620 -170 {lab=p1}
+N 900 -430 900 -500 {lab=vdd}
+N 900 -400 970 -400 {lab=vdd}
+N 900 -250 970 -250 {lab=vdd}
+N 900 -370 900 -320 {lab=source4}
+N 860 -250 860 -170 {lab=p1}
+N 1140 -430 1140 -500 {lab=vdd}
+N 1140 -400 1210 -400 {lab=vdd}
+N 1140 -250 1210 -250 {lab=vdd}
+N 1140 -370 1140 -320 {lab=source5}
+N 1100 -250 1100 -170 {lab=p1}
+N 1380 -430 1380 -500 {lab=vdd}
+N 1380 -400 1450 -400 {lab=vdd}
+N 1380 -250 1450 -250 {lab=vdd}
+N 1380 -370 1380 -320 {lab=source6}
+N 1340 -250 1340 -170 {lab=p1}
+N 40 -170 160 -170 {lab=p1}
+N 660 -220 660 0 {lab=ib1}
+N 1140 -220 1140 -50 {lab=ib2}
+N 900 -220 900 0 {lab=ib1}
+N 1380 -220 1380 -50 {lab=ib2}
+N 660 0 900 0 {lab=ib1}
+N 1000 0 1480 0 {lab=ib1}
+N 1140 -50 1380 -50 {lab=ib2}
+N 1620 -50 1700 -50 {lab=ib2}
+N 1000 70 1000 0 {lab=ib1}
+N 1620 70 1620 -50 {lab=ib2}
+N 1000 100 1070 100 {lab=vss}
+N 1000 130 1000 420 {lab=vss}
+N 1620 100 1690 100 {lab=vss}
+N 1620 130 1620 420 {lab=vss}
+N -880 -500 0 -500 {lab=vdd}
+N 1620 420 1800 420 {lab=vss}
+N -600 420 -440 420 {lab=vss}
+N -880 420 -600 420 {lab=vss}
+N -880 -100 -880 0 {lab=kick}
+N 0 50 160 50 {lab=n1}
+N 160 -170 200 -170 {lab=p1}
+N 900 0 1000 0 {lab=ib1}
+N 1380 -50 1620 -50 {lab=ib2}
+N 660 -500 900 -500 {lab=vdd}
+N 420 -500 660 -500 {lab=vdd}
+N 0 -500 200 -500 {lab=vdd}
+N -250 420 0 420 {lab=vss}
+N -440 420 -250 420 {lab=vss}
+N -880 0 -880 70 {lab=kick}
+N 200 -170 420 -170 {lab=p1}
+N 1380 -500 1800 -500 {lab=vdd}
+N 1140 -500 1380 -500 {lab=vdd}
+N 900 -500 1140 -500 {lab=vdd}
+N 200 -500 420 -500 {lab=vdd}
+N 1000 420 1620 420 {lab=vss}
+N 0 420 200 420 {lab=vss}
+N 1100 -170 1340 -170 {lab=p1}
+N 420 -170 620 -170 {lab=p1}
+N 200 420 1000 420 {lab=vss}
+N 860 -170 1100 -170 {lab=p1}
+N 620 -170 860 -170 {lab=p1}
+N -880 -320 -880 -280 {lab=pullup}
+N -680 -100 -480 -100 {lab=kick}
+N 0 -320 0 -280 {lab=source1}
+N 200 -320 200 -280 {lab=source2}
+N 0 -80 0 50 {lab=n1}
+N 200 -50 200 70 {lab=p1}
+N 200 180 200 220 {lab=degen}
+N 660 -320 660 -280 {lab=source3}
+N 900 -320 900 -280 {lab=source4}
+N 1140 -320 1140 -280 {lab=source5}
+N 1380 -320 1380 -280 {lab=source6}
+C {devices/iopin.sym} -1300 -500 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1300 420 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -1200 -300 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -1200 -80 0 0 {name=p4 lab=fast}
+C {devices/opin.sym} 1480 0 0 0 {name=p5 lab=ib1}
+C {devices/opin.sym} 1700 -50 0 0 {name=p6 lab=ib2}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -250 0 1 {name=MP1
 L=2
 W=8
 nf=1
@@ -23,12 +202,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -570 0 1 {name=l1 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 20 -630 0 1 {name=l3 sig_type=std_logic lab=source1}
-C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {two 2.5 uA units, L = 2 um for output resistance} 150 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 180 -250 0 0 {name=MP2
 L=2
 W=8
 nf=1
@@ -40,12 +214,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -420 0 1 {name=l5 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} -20 -450 0 0 {name=l6 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 20 -480 0 1 {name=l7 sig_type=std_logic lab=source2}
-C {devices/lab_pin.sym} 20 -450 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {matches MP1} 150 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} -20 100 0 0 {name=MN1
 L=2
 W=10
 nf=1
@@ -57,12 +226,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -280 0 1 {name=l9 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} -20 -250 0 0 {name=l10 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 -220 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {W/L = 20 in all keeps it near weak inversion, which narrows the corner spread} 150 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 180 100 0 0 {name=MN2
 L=2
 W=10
 nf=1
@@ -74,23 +238,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l13 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l14 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l15 sig_type=std_logic lab=degen}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {four times MN1} 150 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 50 0 0 {name=R1
+C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=R1
 W=1
 L=29
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 20 0 1 {name=l17 sig_type=std_logic lab=degen}
-C {devices/lab_pin.sym} 0 80 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 50 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {about 10 kohm for 5 uA at tt} 150 30 0 0 0.2 0.2 {}
-T {supply switches} 900 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=MS1
+C {sky130_fd_pr/pfet_01v8.sym} 20 -400 0 1 {name=MS1
 L=0.15
 W=2
 nf=1
@@ -102,12 +256,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -570 0 1 {name=l20 sig_type=std_logic lab=source1}
-C {devices/lab_pin.sym} 880 -600 0 0 {name=l21 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 920 -630 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 -600 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {one 2 um switch per 2.5 uA unit keeps every source drop equal} 1050 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -450 0 0 {name=MS2
+C {sky130_fd_pr/pfet_01v8.sym} 180 -400 0 0 {name=MS2
 L=0.15
 W=2
 nf=1
@@ -119,13 +268,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -420 0 1 {name=l24 sig_type=std_logic lab=source2}
-C {devices/lab_pin.sym} 880 -450 0 0 {name=l25 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 920 -480 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 -450 0 1 {name=l27 sig_type=std_logic lab=vdd}
-T {as MS1} 1050 -470 0 0 0.2 0.2 {}
-T {output mirrors} 1800 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MO1
+C {sky130_fd_pr/pfet_01v8.sym} 640 -250 0 0 {name=MO1
 L=2
 W=8
 nf=1
@@ -137,12 +280,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -570 0 1 {name=l28 sig_type=std_logic lab=ib1}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l29 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l30 sig_type=std_logic lab=source3}
-C {devices/lab_pin.sym} 1820 -600 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {ib1 fingers kept on in slow mode, 10 uA} 1950 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -750 0 0 {name=MS3
+C {sky130_fd_pr/pfet_01v8.sym} 640 -400 0 0 {name=MS3
 L=0.15
 W=2
 nf=1
@@ -154,12 +292,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -720 0 1 {name=l32 sig_type=std_logic lab=source3}
-C {devices/lab_pin.sym} 1780 -750 0 0 {name=l33 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1820 -780 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1820 -750 0 1 {name=l35 sig_type=std_logic lab=vdd}
-T {one switch unit per mirror unit} 1950 -770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MO2
+C {sky130_fd_pr/pfet_01v8.sym} 880 -250 0 0 {name=MO2
 L=2
 W=8
 nf=1
@@ -171,12 +304,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -270 0 1 {name=l36 sig_type=std_logic lab=ib1}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l37 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 1820 -330 0 1 {name=l38 sig_type=std_logic lab=source4}
-C {devices/lab_pin.sym} 1820 -300 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {three times the slow fingers, off in slow mode} 1950 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -450 0 0 {name=MS4
+C {sky130_fd_pr/pfet_01v8.sym} 880 -400 0 0 {name=MS4
 L=0.15
 W=2
 nf=1
@@ -188,12 +316,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -420 0 1 {name=l40 sig_type=std_logic lab=source4}
-C {devices/lab_pin.sym} 1780 -450 0 0 {name=l41 sig_type=std_logic lab=fast_b}
-C {devices/lab_pin.sym} 1820 -480 0 1 {name=l42 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1820 -450 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {one switch unit per mirror unit} 1950 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=MO3
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -250 0 0 {name=MO3
 L=2
 W=8
 nf=1
@@ -205,12 +328,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -570 0 1 {name=l44 sig_type=std_logic lab=ib2}
-C {devices/lab_pin.sym} 2680 -600 0 0 {name=l45 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 2720 -630 0 1 {name=l46 sig_type=std_logic lab=source5}
-C {devices/lab_pin.sym} 2720 -600 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {ib2 finger kept on in slow mode, 2.5 uA} 2850 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -750 0 0 {name=MS5
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -400 0 0 {name=MS5
 L=0.15
 W=2
 nf=1
@@ -222,12 +340,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -720 0 1 {name=l48 sig_type=std_logic lab=source5}
-C {devices/lab_pin.sym} 2680 -750 0 0 {name=l49 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 2720 -780 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2720 -750 0 1 {name=l51 sig_type=std_logic lab=vdd}
-T {one switch unit per mirror unit} 2850 -770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -300 0 0 {name=MO4
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -250 0 0 {name=MO4
 L=2
 W=8
 nf=1
@@ -239,12 +352,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -270 0 1 {name=l52 sig_type=std_logic lab=ib2}
-C {devices/lab_pin.sym} 2680 -300 0 0 {name=l53 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 2720 -330 0 1 {name=l54 sig_type=std_logic lab=source6}
-C {devices/lab_pin.sym} 2720 -300 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {three ib2 fingers, off in slow mode} 2850 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -450 0 0 {name=MS6
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -400 0 0 {name=MS6
 L=0.15
 W=2
 nf=1
@@ -256,13 +364,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -420 0 1 {name=l56 sig_type=std_logic lab=source6}
-C {devices/lab_pin.sym} 2680 -450 0 0 {name=l57 sig_type=std_logic lab=fast_b}
-C {devices/lab_pin.sym} 2720 -480 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2720 -450 0 1 {name=l59 sig_type=std_logic lab=vdd}
-T {one switch unit per mirror unit} 2850 -470 0 0 0.2 0.2 {}
-T {power-down clamps} 900 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=ME1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -330 0 0 {name=ME1
 L=0.15
 W=1
 nf=1
@@ -274,12 +376,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -220 0 1 {name=l60 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 880 -250 0 0 {name=l61 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 920 -280 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 -250 0 1 {name=l63 sig_type=std_logic lab=vdd}
-T {holds every mirror gate at vdd when off, carries no current} 1050 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=ME2
+C {sky130_fd_pr/nfet_01v8.sym} -270 100 0 0 {name=ME2
 L=0.15
 W=1
 nf=1
@@ -291,12 +388,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -130 0 1 {name=l64 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 880 -100 0 0 {name=l65 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 920 -70 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 -100 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {minimum size, carries no current} 1050 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 50 0 0 {name=ME3
+C {sky130_fd_pr/nfet_01v8.sym} -620 100 0 0 {name=ME3
 L=0.15
 W=1
 nf=1
@@ -308,12 +400,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 20 0 1 {name=l68 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 880 50 0 0 {name=l69 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 920 80 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 50 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {minimum size, carries no current} 1050 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=ME4
+C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=ME4
 L=0.15
 W=1
 nf=1
@@ -325,12 +412,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -130 0 1 {name=l72 sig_type=std_logic lab=ib1}
-C {devices/lab_pin.sym} 1780 -100 0 0 {name=l73 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 -100 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {holds the OTA reference gate at 0 V when off} 1950 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -100 0 0 {name=ME5
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=ME5
 L=0.15
 W=1
 nf=1
@@ -342,13 +424,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -130 0 1 {name=l76 sig_type=std_logic lab=ib2}
-C {devices/lab_pin.sym} 2680 -100 0 0 {name=l77 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 2720 -70 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2720 -100 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {as ME4} 2850 -120 0 0 0.2 0.2 {}
-T {start-up} 0 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=MK1
+C {sky130_fd_pr/pfet_01v8.sym} -900 -400 0 0 {name=MK1
 L=0.15
 W=0.42
 nf=1
@@ -360,12 +436,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 380 0 1 {name=l80 sig_type=std_logic lab=pullup}
-C {devices/lab_pin.sym} -20 350 0 0 {name=l81 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 20 320 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l83 sig_type=std_logic lab=vdd}
-T {cuts the pull-up when off, minimum size} 150 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MK2
+C {sky130_fd_pr/pfet_01v8.sym} -900 -250 0 0 {name=MK2
 L=8
 W=0.42
 nf=1
@@ -377,12 +448,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 530 0 1 {name=l84 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l85 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l86 sig_type=std_logic lab=pullup}
-C {devices/lab_pin.sym} 20 500 0 1 {name=l87 sig_type=std_logic lab=vdd}
-T {weak pull-up, 10 to 700 nA once running because its gate sits on n1} 150 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MK3
+C {sky130_fd_pr/nfet_01v8.sym} -900 100 0 0 {name=MK3
 L=2
 W=10
 nf=1
@@ -394,12 +460,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 620 0 1 {name=l88 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} -20 650 0 0 {name=l89 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 680 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 650 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {one MN1 unit, about 1.2 uA, pulls kick low once the core runs} 150 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MK4
+C {sky130_fd_pr/nfet_01v8.sym} -460 -100 0 0 {name=MK4
 L=2
 W=0.42
 nf=1
@@ -411,18 +472,57 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 470 0 1 {name=l92 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l93 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 920 530 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 500 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {pulls p1 down at start, small to keep the first overshoot under 4x} 1050 480 0 0 0.2 0.2 {}
-T {control} 1800 250 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1900 350 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1860 350 0 0 {name=l96 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1940 350 0 1 {name=l97 sig_type=std_logic lab=en_b}
-T {kit inverter, drives only gates} 1860 390 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1900 500 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1840 480 0 0 {name=l98 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1840 520 0 0 {name=l99 sig_type=std_logic lab=fast}
-C {devices/lab_pin.sym} 1960 500 0 1 {name=l100 sig_type=std_logic lab=fast_b}
-T {fast_b is low only when enabled in fast mode} 1860 540 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -1100 -300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_1.sym} -1100 -100 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -1000 -300 0 1 {name=l1 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -980 -100 0 1 {name=l2 sig_type=std_logic lab=fast_b}
+C {devices/lab_pin.sym} -810 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -920 -400 0 0 {name=l4 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -810 -250 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -920 -250 0 0 {name=l6 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} -920 100 0 0 {name=l7 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} -810 100 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -640 100 0 0 {name=l9 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -530 100 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -370 -100 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -440 -170 0 0 {name=l12 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} -70 -400 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 270 -400 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 -400 0 1 {name=l15 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 160 -400 0 0 {name=l16 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -70 -250 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 270 -250 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 70 100 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 270 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 130 250 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -290 100 0 0 {name=l22 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -180 100 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 490 -330 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -330 0 0 {name=l25 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 730 -400 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -400 0 0 {name=l27 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 730 -250 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 970 -400 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 -400 0 0 {name=l30 sig_type=std_logic lab=fast_b}
+C {devices/lab_pin.sym} 970 -250 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1210 -400 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 -400 0 0 {name=l33 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1210 -250 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1450 -400 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1340 -400 0 0 {name=l36 sig_type=std_logic lab=fast_b}
+C {devices/lab_pin.sym} 1450 -250 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 960 100 0 0 {name=l38 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1070 100 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=l40 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1690 100 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -880 -320 0 0 {name=l42 sig_type=std_logic lab=pullup}
+C {devices/lab_wire.sym} -680 -100 0 0 {name=l43 sig_type=std_logic lab=kick}
+C {devices/lab_wire.sym} 0 -320 0 0 {name=l44 sig_type=std_logic lab=source1}
+C {devices/lab_wire.sym} 200 -320 0 0 {name=l45 sig_type=std_logic lab=source2}
+C {devices/lab_wire.sym} 0 -80 0 0 {name=l46 sig_type=std_logic lab=n1}
+C {devices/lab_wire.sym} 200 -50 0 0 {name=l47 sig_type=std_logic lab=p1}
+C {devices/lab_wire.sym} 200 180 0 0 {name=l48 sig_type=std_logic lab=degen}
+C {devices/lab_wire.sym} 660 -320 0 0 {name=l49 sig_type=std_logic lab=source3}
+C {devices/lab_wire.sym} 900 -320 0 0 {name=l50 sig_type=std_logic lab=source4}
+C {devices/lab_wire.sym} 1140 -320 0 0 {name=l51 sig_type=std_logic lab=source5}
+C {devices/lab_wire.sym} 1380 -320 0 0 {name=l52 sig_type=std_logic lab=source6}
