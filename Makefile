@@ -11,7 +11,7 @@ VERILATOR_WAIVERS := -Wno-DECLFILENAME -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC
 CHECKER := build/logic/check/check
 COSIM := build/logic/cosim/stimulus_cosim.so
 
-.PHONY: all netlists logic test pytest signoff pending main peaks plots clean
+.PHONY: all netlists logic test pytest signoff pending main peaks plots crossings mismatch clean
 
 all: netlists logic
 
@@ -57,7 +57,7 @@ pending:
 main: all
 	signoff sim signoff/nanotest.toml wake_fast convert_slow stimulus_tt powerdown \
 		--corner tt --samples 0 -j 4 --out build/signoff/main
-	@$(PYTHON) -m nanotest.table build/signoff/main/spec/values.csv signoff/nanotest.toml
+	@$(PYTHON) -m nanotest.table rows build/signoff/main/spec/values.csv signoff/nanotest.toml
 
 # test mode at ss_cold with the integrator peaks, outside CI; the environment is that corner's.
 # track_stimulus is held at tt only, so a miss here is reported and the peaks still printed;
@@ -66,6 +66,31 @@ peaks: all
 	-signoff sim signoff/nanotest.toml stimulus_tt --corner ss_cold --out build/signoff/peaks
 	SIGNOFF_VDD=1.62 SIGNOFF_VREF=0.8 SIGNOFF_VCM=0.9 $(PYTHON) -m nanotest.bitstream peaks \
 		build/signoff/peaks/spec/stimulus_tt/ss_cold/stimulus_tt.dat --settle-us 10
+
+# each block's shortest bench at the corners that cross the locked ones, outside CI
+CROSSINGS := ss_cold_typical_rc ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
+crossings: all
+	@mkdir -p build/signoff/crossings
+	@for corner in $(CROSSINGS); do \
+		signoff sim signoff/crossings/crossings.toml startup ota_ac settle comparator switch_ron \
+			--corner $$corner --samples 0 -j 4 --out build/signoff/crossings/$$corner \
+			| tee build/signoff/crossings/$$corner.log; \
+	done
+	$(PYTHON) -m nanotest.table figures $(CROSSINGS:%=build/signoff/crossings/%.log)
+
+# the 8 locked mismatch seeds in fast mode at the extreme corners and in slow mode at tt and
+# ss_hot, outside CI; signoff's summary line gives the range and sigma of each figure
+mismatch: all
+	@mkdir -p build/signoff/mismatch
+	@for corner in ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/nanotest.toml wake_fast --at vin_dc=0.3 --corner $$corner --samples 8 -j 8 \
+			--out build/signoff/mismatch/fast_$$corner | tee build/signoff/mismatch/fast_$$corner.log; \
+	done
+	@for corner in tt ss_hot; do \
+		signoff sim signoff/nanotest.toml convert_slow --corner $$corner --samples 8 -j 8 \
+			--out build/signoff/mismatch/slow_$$corner | tee build/signoff/mismatch/slow_$$corner.log; \
+	done
+	$(PYTHON) -m nanotest.table figures build/signoff/mismatch/*.log
 
 clean:
 	rm -rf build

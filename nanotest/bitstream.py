@@ -113,11 +113,11 @@ def supply_power_uw(table, vdd, start, stop):
 
 
 def conversion(table, vdd, vref, vin_dc, settle):
-    """Error in % of full-scale range and power in uW over the 256 cycles from en + settle."""
+    """Signed error in V and power in uW over the 256 cycles from en + settle."""
     start = enable_time(table, vdd) + settle
     rises, _, bits = cycle_bits(table, vdd, start, WINDOW_TAPS + 1)
     period = float(np.mean(np.diff(rises)))
-    error = 100 * abs(sinc2_mean(bits) * vref - vin_dc) / FULL_SCALE_RANGE
+    error = sinc2_mean(bits) * vref - vin_dc
     return error, supply_power_uw(table, vdd, rises[0], rises[-1] + period)
 
 
@@ -172,7 +172,8 @@ def main(argv=None):
         table = read_table(arguments.table)
         if arguments.kind == "conversion":
             error, power = conversion(table, vdd, environment("vref"), environment("vin_dc"), arguments.settle_us * 1e-6)
-            print(f"{arguments.prefix}error_pct = {error:.6g}")
+            print(f"{arguments.prefix}error_pct = {100 * abs(error) / FULL_SCALE_RANGE:.6g}")
+            print(f"{arguments.prefix}error_mv = {1e3 * error:.6g}")
             print(f"{arguments.prefix}power_uw = {power:.6g}")
         elif arguments.kind == "peaks":
             peaks = integrator_peaks(table, vdd, environment("vref"), environment("vcm"), arguments.settle_us * 1e-6)

@@ -1,14 +1,19 @@
-"""One table of the figures of a signoff sim run, each row with the bench that printed it.
+"""Tables of signoff sim runs as Markdown.
 
-Reads the run's spec/values.csv and the rows of the configuration (its own and the
-included ones) and prints a Markdown table.
+rows: the judged figures of one run (its spec/values.csv), each with the bench that printed it.
+figures: every figure that benches printed in one or more runs' logs, by bench and corner,
+including benches that no row judges; a run that printed no figure shows its message.
 """
 
 import argparse
 import csv
 import os
+import re
 import sys
 import tomllib
+
+RUN_LINE = re.compile(r"^(\w+) ([\w.=,+-]+(?: [\w.=,+-]+)*): (.*)$")
+FIGURE = re.compile(r"^(\w+)=(\S.*)$")
 
 
 class TableError(ValueError):
@@ -80,13 +85,55 @@ def build(values_path, rows):
     return "\n".join(lines)
 
 
+def read_runs(log_paths):
+    """(bench, where, figures or message) for every run line in signoff sim logs."""
+    runs = []
+    for path in log_paths:
+        try:
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+        except OSError as error:
+            raise TableError(f"{path}: {error}") from None
+        for line in lines:
+            match = RUN_LINE.match(line)
+            if not match or line.startswith(("Not a sign-off", "row ")):
+                continue
+            bench, where, rest = match.groups()
+            pairs = [FIGURE.match(part.strip()) for part in rest.split(",")]
+            if all(pairs):
+                runs.append((bench, where, {pair.group(1): pair.group(2) for pair in pairs}))
+            else:
+                runs.append((bench, where, rest))
+    if not runs:
+        raise TableError("no bench printed a figure or a message in " + ", ".join(map(str, log_paths)))
+    return runs
+
+
+def build_figures(runs):
+    lines = ["| Bench | Where | Figures |", "|---|---|---|"]
+    for bench, where, result in runs:
+        if isinstance(result, dict):
+            text = ", ".join(f"{name} = {value}" for name, value in result.items())
+        else:
+            text = f"no figures: {result}"
+        lines.append(f"| {bench} | {where} | {text} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="spec/values.csv of a signoff sim run")
-    parser.add_argument("config", help="the configuration the run used")
+    commands = parser.add_subparsers(dest="command", required=True)
+    rows = commands.add_parser("rows", help="judged figures of one run")
+    rows.add_argument("values", help="spec/values.csv of a signoff sim run")
+    rows.add_argument("config", help="the configuration the run used")
+    figures = commands.add_parser("figures", help="every printed figure of one or more runs")
+    figures.add_argument("logs", nargs="+", help="what signoff sim printed")
     args = parser.parse_args(argv)
     try:
-        print(build(args.values, read_rows(args.config)))
+        if args.command == "rows":
+            print(build(args.values, read_rows(args.config)))
+        else:
+            print(build_figures(read_runs(args.logs)))
     except TableError as error:
         print(f"table: {error}", file=sys.stderr)
         return 1

@@ -55,10 +55,10 @@ def test_conversion_error_and_power(tmp_path):
     write_table(path, bits, current=-150e-6)
     table = bitstream.read_table(path)
     error, power = bitstream.conversion(table, VDD, 0.8, 0.4, 10e-6)
-    assert error == pytest.approx(0.0, abs=0.1)
+    assert error == pytest.approx(0.0, abs=1e-3)
     assert power == pytest.approx(150e-6 * VDD * 1e6, rel=1e-3)
     error, _ = bitstream.conversion(table, VDD, 0.8, -0.4, 10e-6)
-    assert error == pytest.approx(100 * 0.8 / 1.6, abs=0.1)
+    assert error == pytest.approx(0.8, abs=1e-3)
 
 
 def test_tracking_sees_a_one_cycle_slip(tmp_path):

@@ -57,3 +57,22 @@ def test_value_that_is_no_number_fails(tmp_path, config):
     values = write_values(tmp_path, ["wakeup,tt,nan?,% FSR,schematic"])
     with pytest.raises(table.TableError):
         table.build(values, table.read_rows(config))
+
+
+def test_figures_of_every_bench(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("comparator tt: resolve_ns=0.83, offset_mv=0.0068\n"
+                   "Not a sign-off. Schematic of comparator\n"
+                   "wake_fast ff_hot vin_dc=0.3: error_pct=0.02, power_uw=333\n"
+                   "settle ss_cold: the measure t_settled found nothing; see run.log\n")
+    text = table.build_figures(table.read_runs([log]))
+    assert "| comparator | tt | resolve_ns = 0.83, offset_mv = 0.0068 |" in text
+    assert "| wake_fast | ff_hot vin_dc=0.3 | error_pct = 0.02, power_uw = 333 |" in text
+    assert "| settle | ss_cold | no figures: the measure t_settled found nothing; see run.log |" in text
+
+
+def test_log_without_runs_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Not a sign-off.\n")
+    with pytest.raises(table.TableError):
+        table.read_runs([log])
