@@ -9,9 +9,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/stimulus_resonator.sv rtl/stimulus_modulator.sv rtl/stimulus_generator.sv
 VERILATOR_WAIVERS := -Wno-DECLFILENAME -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC
 CHECKER := build/logic/check/check
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/integrator1.gds
 COSIM := build/logic/cosim/stimulus_cosim.so
 
-.PHONY: all netlists logic test pytest signoff pending main peaks plots clean
+.PHONY: all netlists logic layout test pytest signoff pending main peaks plots clean
 
 all: netlists logic
 
@@ -37,6 +39,15 @@ $(COSIM): benches/stimulus_cosim.v $(RTL)
 		--top-module stimulus_cosim $(addprefix $(CURDIR)/,$^) >build.log 2>&1 \
 		|| { tail -20 build.log; exit 1; }
 	@test -f $@
+
+# the integrator1 layout, drawn by its Magic script in the build folder
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/integrator1.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >integrator1.log 2>&1 \
+		|| { tail -20 integrator1.log; exit 1; }
+	@grep 'magic drc' $(@D)/integrator1.log
 
 test: all pytest signoff pending
 

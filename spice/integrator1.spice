@@ -7,10 +7,4 @@
 xamp vdd vss ib en sumn sump outp outn vcm p1 p1b p2 p2b ota
 xswitch vdd vss inp inn refp refn vcm p1e p1i p1ib p1sp p1spb p1sn p1snb p2 p2p p2pb p2n p2nb
 + rst rstb sump sumn outp outn switches1
-
-* wire load estimates until the cell is drawn
-cwire_sump sump vss 20f
-cwire_sumn sumn vss 20f
-cwire_outp outp vss 40f
-cwire_outn outn vss 40f
 .ends
