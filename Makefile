@@ -47,7 +47,7 @@ $(LAYOUT): layout/integrator1.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >integrator1.log 2>&1 \
 		|| { tail -20 integrator1.log; exit 1; }
-	@grep 'magic drc' $(@D)/integrator1.log
+	@grep -E 'magic drc|bounding box' $(@D)/integrator1.log
 
 test: all pytest signoff pending
 

@@ -109,13 +109,12 @@ set array_nets {
 # rows from bottom to top; a bar leaves a gap between guard rings
 set rows {
     array
-    {Mtvp Mtsp Minpn Mshpn Mslpn Mdhpn Mdlpn Mrspn | Mrsnn Mdlnn Mdhnn Mslnn Mshnn Minnn Mtsn Mtvn}
-    {Minpp Mshpp Mslpp Mdhpp Mdlpp Mrspp | Mrsnp Mdlnp Mdhnp Mslnp Mshnp Minnp}
-    {M21 M27 M28 M29 M30 M31 M37 M40 M41 M46 M47 M48 Minvn | M34 M35 M36 M38 M39 M42 M44}
-    {M4 M17 M19 M3 | M1 M2 M2 M1 | M24 M25}
-    {M9 | M11 M12 M13 M14 M14 M13 M12 M11 | M10}
+    {Mtvp Mtsp Minpn Mshpn Mslpn Mdhpn Mdlpn Mrspn | Mrsnn Mdlnn Mdhnn Mslnn Mshnn Minnn Mtsn Mtvn |
+        M21 M27 M28 M29 M30 M31 M37 M40 M41 M46 M47 M48 Minvn | M34 M35 M36 M38 M39 M42 M44}
+    {Minpp Mshpp Mslpp Mdhpp Mdlpp Mrspp | Mrsnp Mdlnp Mdhnp Mslnp Mshnp Minnp |
+        M7 M8 M16 M23 M26 M32 M33 | M18 Minvp | M43 M45}
+    {M4 M17 M19 M3 | M1 M2 M2 M1 | M24 M25 | M9 | M11 M12 M13 M14 M14 M13 M12 M11 | M10}
     {M15 M20 M22 M5 M6 M6 M5 M5 M6 M6 M5 M5 M6 M6 M5 M5 M6 M6 M5}
-    {M7 M8 M16 M23 M26 M32 M33 | M18 Minvp | M43 M45}
     caps
 }
 
@@ -464,6 +463,11 @@ for {set index 0} {$index < $count} {incr index} {
         set is_pmos 0
         foreach item [lindex $rows $index] {
             if {$item ne "|" && [string match p* [lindex $device($item) 0]]} {set is_pmos 1}
+        }
+        foreach item [lindex $rows $index] {
+            if {$item ne "|" && [string match p* [lindex $device($item) 0]] != $is_pmos} {
+                error "row $index mixes n and p devices"
+            }
         }
         if {$is_pmos} {
             lassign $extents($index) bottom top left right
