@@ -121,6 +121,12 @@ set rows {
 set ports {vdd vss inp inn refp refn vcm ib en p1 p1b p1e p1i p1ib p1sp p1spb p1sn p1snb
     p2 p2b p2p p2pb p2n p2nb rst rstb outp outn}
 
+# spines nearest the cells, for the nets that load the amplifier; the two sides
+# are kept apart on spines and tracks to keep coupling across the halves low
+set near_nets {sump outp fold_p top_p bottom_p vss bottom_n top_n fold_n outn sumn}
+set first_tracks {sump outp top_p bottom_p}
+set last_tracks {top_n bottom_n outn sumn}
+
 # routing pitches (um)
 set track_pitch 0.5
 set spine_pitch 0.8
@@ -226,6 +232,10 @@ proc place {cell fx0 fy0 x y} {
 # device table
 
 foreach {name kind w l fingers units drain gate source} $devices {
+    if {$fingers % $units != 0} {
+        puts stderr "$name: $fingers fingers do not split into $units units"
+        exit 1
+    }
     set device($name) [list $kind $w $l $fingers $units $drain $gate $source]
 }
 
@@ -241,7 +251,7 @@ proc mos_row {index items} {
     foreach item $items {
         if {$item eq "|"} {
             set x [expr {$x + 2.0}]
-                    continue
+            continue
         }
         lassign $device($item) kind w l fingers units drain gate source
         set body [lindex [dict get $kinds $kind] 2]
@@ -411,6 +421,23 @@ for {set band 0} {$band <= $count} {incr band} {
     }
 }
 
+proc track_order {nets} {
+    global first_tracks last_tracks
+    set head {}
+    set middle {}
+    set tail {}
+    foreach net $first_tracks {if {$net in $nets} {lappend head $net}}
+    foreach net $last_tracks {if {$net in $nets} {lappend tail $net}}
+    foreach net $nets {
+        if {$net ni $first_tracks && $net ni $last_tracks} {lappend middle $net}
+    }
+    return [concat $head $middle $tail]
+}
+for {set band 0} {$band <= $count} {incr band} {
+    set lower($band) [track_order $lower($band)]
+    set upper($band) [track_order $upper($band)]
+}
+
 # vertical placement
 
 set y 0.0
@@ -480,7 +507,9 @@ for {set index 0} {$index < $count} {incr index} {
 # stubs and tracks
 
 set spine_nets {}
-foreach net $ports {lappend spine_nets $net}
+foreach net [concat $near_nets $ports] {
+    if {[lsearch -exact $spine_nets $net] < 0} {lappend spine_nets $net}
+}
 set where {}
 for {set band 0} {$band <= $count} {incr band} {
     foreach net $lower($band) {dict lappend where $net "$band,lower"}
