@@ -209,11 +209,12 @@ proc mos_cell {kind w l nf} {
     return $cache($key)
 }
 
-proc cap_cell {side} {
+proc cap_cell {side {coverage 100}} {
     global cache
-    set key "cap $side"
+    set key "cap $side $coverage"
     if {![info exists cache($key)]} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side \
+            ccov $coverage]
         lassign [measure $cell mimcc] x0 y0 x1 y1 fx0 fy0 fx1 fy1
         lassign [measure $cell via3] sx0 sy0 sx1 sy1
         set cache($key) [list $cell $fx0 $fy0 $fx1 $fy1 [expr {($x0 + $x1) / 2}] $y1 \
@@ -291,27 +292,31 @@ proc array_row {index} {
     global rowparts terminals extents
     set via_reach [expr {$unit_side / 2.0 + 1.2}]
     lassign [cap_cell $unit_side] cell fx0 fy0 fx1 fy1 top_x top_y strip_x strip_y
+    # dummies tie their top plate through a narrow contact at the left, so that
+    # little fourth metal lies under the stubs that cross them
+    lassign [cap_cell $unit_side +20] dummy_cell - - - - dummy_x
     set columns [expr {[llength $array_upper] + 2}]
     for {set column 0} {$column < $columns} {incr column} {
         for {set row 0} {$row < 6} {incr row} {
             set x [expr {($column + 0.5) * $array_pitch_x}]
             set y [expr {($row - 2.5) * $array_pitch_y}]
-            lappend rowparts($index) [list $cell $fx0 $fy0 $x $y]
             set dummy [expr {$column == 0 || $column == $columns - 1 || $row == 0 || $row == 5}]
             if {$dummy} {
+                lappend rowparts($index) [list $dummy_cell $fx0 $fy0 $x $y]
                 # dummies: plates shorted and chained to their neighbours
-                lappend rowparts($index) [list metal4 [expr {$x + $top_x}] [expr {$y - 1.0}] \
+                lappend rowparts($index) [list metal4 [expr {$x + $dummy_x}] [expr {$y - 1.0}] \
                     [expr {$x + $strip_x + 0.24}] [expr {$y + 1.0}]]
                 if {$column < $columns - 1 && ($row == 0 || $row == 5)} {
                     lappend rowparts($index) [list metal4 [expr {$x + $strip_x}] [expr {$y - 1.0}] \
-                        [expr {$x + $array_pitch_x + $top_x}] [expr {$y + 1.0}]]
+                        [expr {$x + $array_pitch_x + $dummy_x}] [expr {$y + 1.0}]]
                 }
                 if {$row < 5 && ($column == 0 || $column == $columns - 1)} {
-                    lappend rowparts($index) [list metal4 [expr {$x + $top_x - 1.0}] $y \
-                        [expr {$x + $top_x + 1.0}] [expr {$y + $array_pitch_y}]]
+                    lappend rowparts($index) [list metal4 [expr {$x + $dummy_x - 1.0}] $y \
+                        [expr {$x + $dummy_x + 1.0}] [expr {$y + $array_pitch_y}]]
                 }
                 continue
             }
+            lappend rowparts($index) [list $cell $fx0 $fy0 $x $y]
             # column halves: plates joined within the half
             if {$row == 1 || $row == 3} {
                 lappend rowparts($index) [list metal4 [expr {$x + $top_x - 1.5}] $y \
@@ -344,9 +349,9 @@ proc array_row {index} {
     }
     # dummy ring to ground from its lower left unit
     set yv [expr {-2.5 * $array_pitch_y - $via_reach}]
-    lappend rowparts($index) [list metal4 [expr {0.5 * $array_pitch_x + $top_x - 0.59}] [expr {$yv - 0.59}] \
-        [expr {0.5 * $array_pitch_x + $top_x + 0.59}] [expr {-2.5 * $array_pitch_y}]]
-    lappend terminals($index) [list vss [expr {0.5 * $array_pitch_x + $top_x}] $yv down metal5 1.7]
+    lappend rowparts($index) [list metal4 [expr {0.5 * $array_pitch_x + $dummy_x - 0.59}] [expr {$yv - 0.59}] \
+        [expr {0.5 * $array_pitch_x + $dummy_x + 0.59}] [expr {-2.5 * $array_pitch_y}]]
+    lappend terminals($index) [list vss [expr {0.5 * $array_pitch_x + $dummy_x}] $yv down metal5 1.7]
     set extents($index) [list [expr {-3.0 * $array_pitch_y}] [expr {3.0 * $array_pitch_y}] \
         0.0 [expr {$columns * $array_pitch_x}]]
 }
