@@ -95,10 +95,12 @@ set capacitors {
 }
 set unit_side 11.03
 
-# Cs1/Ci1 array, two units a column half: upper halves over lower halves
+# Cs1/Ci1 array: each column half joins its units and leaves through the edge it faces;
+# a half of segments (kind count ...) lists them from the edge inwards
 # A = Ci1 p side, B = Ci1 n side, P = Cs1 p side, N = Cs1 n side
-set array_upper {A B B A A B B A P N A B B A A B B A}
-set array_lower {B A A B B A A B N P B A A B B A A B}
+set array_rows 8
+set array_upper {A B B A {P 2 N 2} A B B A}
+set array_lower {B A A B {P 2 N 2} B A A B}
 set array_nets {
     A {sump outp}
     B {sumn outn}
@@ -288,71 +290,98 @@ proc mos_row {index items} {
 }
 
 proc array_row {index} {
-    global array_upper array_lower array_nets array_pitch_x array_pitch_y unit_side
+    global array_upper array_lower array_rows array_nets array_pitch_x array_pitch_y unit_side
     global rowparts terminals extents
     set via_reach [expr {$unit_side / 2.0 + 1.2}]
     lassign [cap_cell $unit_side] cell fx0 fy0 fx1 fy1 top_x top_y strip_x strip_y
     # dummies tie their top plate through a narrow contact at the left, so that
     # little fourth metal lies under the stubs that cross them
     lassign [cap_cell $unit_side +20] dummy_cell - - - - dummy_x
+    # stub positions: the outer segment of a half leaves at the plate and strip,
+    # an inner one at two more places that keep the fifth metal spacing
+    set slots [list [list $top_x $strip_x] [list [expr {$top_x - 3.4}] [expr {$top_x + 3.55}]]]
     set columns [expr {[llength $array_upper] + 2}]
+    set rows [expr {$array_rows + 2}]
+    set half [expr {$array_rows / 2}]
+    set middle [expr {($rows - 1) / 2.0}]
+
+    # dummy ring
     for {set column 0} {$column < $columns} {incr column} {
-        for {set row 0} {$row < 6} {incr row} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set edge_row [expr {$row == 0 || $row == $rows - 1}]
+            set edge_column [expr {$column == 0 || $column == $columns - 1}]
+            if {!$edge_row && !$edge_column} continue
             set x [expr {($column + 0.5) * $array_pitch_x}]
-            set y [expr {($row - 2.5) * $array_pitch_y}]
-            set dummy [expr {$column == 0 || $column == $columns - 1 || $row == 0 || $row == 5}]
-            if {$dummy} {
-                lappend rowparts($index) [list $dummy_cell $fx0 $fy0 $x $y]
-                # dummies: plates shorted and chained to their neighbours
-                lappend rowparts($index) [list metal4 [expr {$x + $dummy_x}] [expr {$y - 1.0}] \
-                    [expr {$x + $strip_x + 0.24}] [expr {$y + 1.0}]]
-                if {$column < $columns - 1 && ($row == 0 || $row == 5)} {
-                    lappend rowparts($index) [list metal4 [expr {$x + $strip_x}] [expr {$y - 1.0}] \
-                        [expr {$x + $array_pitch_x + $dummy_x}] [expr {$y + 1.0}]]
-                }
-                if {$row < 5 && ($column == 0 || $column == $columns - 1)} {
-                    lappend rowparts($index) [list metal4 [expr {$x + $dummy_x - 1.0}] $y \
-                        [expr {$x + $dummy_x + 1.0}] [expr {$y + $array_pitch_y}]]
-                }
-                continue
+            set y [expr {($row - $middle) * $array_pitch_y}]
+            lappend rowparts($index) [list $dummy_cell $fx0 $fy0 $x $y]
+            lappend rowparts($index) [list metal4 [expr {$x + $dummy_x}] [expr {$y - 1.0}] \
+                [expr {$x + $strip_x + 0.24}] [expr {$y + 1.0}]]
+            if {$edge_row && $column < $columns - 1} {
+                lappend rowparts($index) [list metal4 [expr {$x + $strip_x}] [expr {$y - 1.0}] \
+                    [expr {$x + $array_pitch_x + $dummy_x}] [expr {$y + 1.0}]]
             }
-            lappend rowparts($index) [list $cell $fx0 $fy0 $x $y]
-            # column halves: plates joined within the half
-            if {$row == 1 || $row == 3} {
-                lappend rowparts($index) [list metal4 [expr {$x + $top_x - 1.5}] $y \
-                    [expr {$x + $top_x + 1.5}] [expr {$y + $array_pitch_y}]]
-                lappend rowparts($index) [list metal4 [expr {$x + $strip_x - 0.24}] $y \
-                    [expr {$x + $strip_x + 0.24}] [expr {$y + $array_pitch_y}]]
-            }
-            if {$row == 1 || $row == 4} {
-                if {$row == 4} {
-                    set kind [lindex $array_upper [expr {$column - 1}]]
-                    set direction up
-                } else {
-                    set kind [lindex $array_lower [expr {$column - 1}]]
-                    set direction down
-                }
-                lassign [dict get $array_nets $kind] top bottom
-                # vias to the fifth metal sit beyond the plate, clear of the cell's own contacts
-                if {$direction eq "up"} {set reach $via_reach} else {set reach [expr {-$via_reach}]}
-                set yv [expr {$y + $reach}]
-                lappend rowparts($index) [list metal4 [expr {$x + $top_x - 0.59}] [expr {$y + 0.5 * $reach}] \
-                    [expr {$x + $top_x + 0.59}] [expr {$yv + ($reach > 0 ? 0.59 : -0.59)}]]
-                lappend rowparts($index) [list metal4 [expr {$x + $strip_x - 0.24}] $y \
-                    [expr {$x + $strip_x + 0.24}] $yv]
-                lappend rowparts($index) [list metal4 [expr {$x + $strip_x - 0.59}] [expr {$yv - 0.59}] \
-                    [expr {$x + $strip_x + 0.59}] [expr {$yv + 0.59}]]
-                lappend terminals($index) [list $top [expr {$x + $top_x}] $yv $direction metal5 1.7]
-                lappend terminals($index) [list $bottom [expr {$x + $strip_x}] $yv $direction metal5 1.7]
+            if {$edge_column && $row < $rows - 1} {
+                lappend rowparts($index) [list metal4 [expr {$x + $dummy_x - 1.0}] $y \
+                    [expr {$x + $dummy_x + 1.0}] [expr {$y + $array_pitch_y}]]
             }
         }
     }
+
+    # active units, half a column at a time, in segments from the outer edge inwards
+    for {set column 1} {$column < $columns - 1} {incr column} {
+        set x [expr {($column + 0.5) * $array_pitch_x}]
+        foreach direction {up down} pattern [list $array_upper $array_lower] {
+            set segments [lindex $pattern [expr {$column - 1}]]
+            if {[llength $segments] == 1} {lappend segments $half}
+            if {$direction eq "up"} {
+                set row [expr {$rows - 2}]
+                set step -1
+                set reach $via_reach
+            } else {
+                set row 1
+                set step 1
+                set reach [expr {-$via_reach}]
+            }
+            set slot 0
+            foreach {kind count} $segments {
+                lassign [dict get $array_nets $kind] top bottom
+                lassign [lindex $slots $slot] top_slot bottom_slot
+                set y [expr {($row - $middle) * $array_pitch_y}]
+                set yv [expr {$y + $reach}]
+                for {set k 0} {$k < $count} {incr k} {
+                    set yu [expr {($row + $k * $step - $middle) * $array_pitch_y}]
+                    lappend rowparts($index) [list $cell $fx0 $fy0 $x $yu]
+                    if {$k > 0} {
+                        set yp [expr {$yu - $step * $array_pitch_y}]
+                        lappend rowparts($index) [list metal4 [expr {$x + $top_x - 1.5}] $yp \
+                            [expr {$x + $top_x + 1.5}] $yu]
+                        lappend rowparts($index) [list metal4 [expr {$x + $strip_x - 0.24}] $yp \
+                            [expr {$x + $strip_x + 0.24}] $yu]
+                    }
+                }
+                # vias to the fifth metal sit beyond the plate, clear of the cell's own contacts
+                set pad [expr {$reach > 0 ? 0.59 : -0.59}]
+                lappend rowparts($index) [list metal4 [expr {$x + $top_slot - 0.59}] [expr {$y + 0.5 * $reach}] \
+                    [expr {$x + $top_slot + 0.59}] [expr {$yv + $pad}]]
+                lappend rowparts($index) [list metal4 [expr {$x + $strip_x - 0.24}] $y \
+                    [expr {$x + $strip_x + 0.24}] $yv]
+                lappend rowparts($index) [list metal4 [expr {$x + min($strip_x, $bottom_slot) - 0.59}] [expr {$yv - 0.59}] \
+                    [expr {$x + max($strip_x, $bottom_slot) + 0.59}] [expr {$yv + 0.59}]]
+                lappend terminals($index) [list $top [expr {$x + $top_slot}] $yv $direction metal5 1.7]
+                lappend terminals($index) [list $bottom [expr {$x + $bottom_slot}] $yv $direction metal5 1.7]
+                set row [expr {$row + $count * $step}]
+                incr slot
+            }
+        }
+    }
+
     # dummy ring to ground from its lower left unit
-    set yv [expr {-2.5 * $array_pitch_y - $via_reach}]
+    set y0 [expr {-$middle * $array_pitch_y}]
+    set yv [expr {$y0 - $via_reach}]
     lappend rowparts($index) [list metal4 [expr {0.5 * $array_pitch_x + $dummy_x - 0.59}] [expr {$yv - 0.59}] \
-        [expr {0.5 * $array_pitch_x + $dummy_x + 0.59}] [expr {-2.5 * $array_pitch_y}]]
+        [expr {0.5 * $array_pitch_x + $dummy_x + 0.59}] $y0]
     lappend terminals($index) [list vss [expr {0.5 * $array_pitch_x + $dummy_x}] $yv down metal5 1.7]
-    set extents($index) [list [expr {-3.0 * $array_pitch_y}] [expr {3.0 * $array_pitch_y}] \
+    set extents($index) [list [expr {-($middle + 0.5) * $array_pitch_y}] [expr {($middle + 0.5) * $array_pitch_y}] \
         0.0 [expr {$columns * $array_pitch_x}]]
 }
 
