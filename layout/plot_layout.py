@@ -18,7 +18,10 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 1400, 1000)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = 1100
+    width = int(height * box.width() / box.height())
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
