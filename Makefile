@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/stimulus_resonator.sv rtl/stimulus_modulator.sv rtl/stimulus_generator.sv
 VERILATOR_WAIVERS := -Wno-DECLFILENAME -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC
 CHECKER := build/logic/check/check
+COSIM := build/logic/cosim/stimulus_cosim.so
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/integrator1.gds
-COSIM := build/logic/cosim/stimulus_cosim.so
 
 .PHONY: all netlists logic layout test pytest signoff pending main peaks plots clean
 

@@ -1,7 +1,6 @@
 # first integrator: OTA1, switches1 and the Cs1/Ci1 array, drawn with the kit's generators
-# run from the output folder: magic -dnull -noconsole -rcfile <sky130A.magicrc> integrator1.tcl
 
-# device sizes
+# device sizes, as in ota.sch and switches1.sch, whose notes give the reasons
 # name  type  W  L  fingers  units  drain gate source
 # W is the total width in um, units the number of separately placed pieces
 set devices {
@@ -219,8 +218,8 @@ proc cap_cell {side {coverage 100}} {
             ccov $coverage]
         lassign [measure $cell mimcc] x0 y0 x1 y1 fx0 fy0 fx1 fy1
         lassign [measure $cell via3] sx0 sy0 sx1 sy1
-        set cache($key) [list $cell $fx0 $fy0 $fx1 $fy1 [expr {($x0 + $x1) / 2}] $y1 \
-            [expr {($sx0 + $sx1) / 2}] $sy1]
+        set cache($key) [list $cell $fx0 $fy0 $fx1 $fy1 [expr {($x0 + $x1) / 2}] \
+            [expr {($sx0 + $sx1) / 2}]]
     }
     return $cache($key)
 }
@@ -293,7 +292,7 @@ proc array_row {index} {
     global array_upper array_lower array_rows array_nets array_pitch_x array_pitch_y unit_side
     global rowparts terminals extents
     set via_reach [expr {$unit_side / 2.0 + 1.2}]
-    lassign [cap_cell $unit_side] cell fx0 fy0 fx1 fy1 top_x top_y strip_x strip_y
+    lassign [cap_cell $unit_side] cell fx0 fy0 fx1 fy1 top_x strip_x
     # dummies tie their top plate through a narrow contact at the left, so that
     # little fourth metal lies under the stubs that cross them
     lassign [cap_cell $unit_side +20] dummy_cell - - - - dummy_x
@@ -391,7 +390,7 @@ proc cap_row {index} {
     set bottom 0.0
     set top 0.0
     foreach {name side top_net bottom_net} $capacitors {
-        lassign [cap_cell $side] cell fx0 fy0 fx1 fy1 top_x top_y strip_x strip_y
+        lassign [cap_cell $side] cell fx0 fy0 fx1 fy1 top_x strip_x
         set origin [expr {$x - $fx0 + 0.5}]
         lappend rowparts($index) [list $cell $fx0 $fy0 $origin 0.0]
         lappend terminals($index) [list $top_net [expr {$origin + $top_x}] 0.0 up metal4 1.0]
