@@ -122,11 +122,11 @@ set rows {
 set ports {vdd vss inp inn refp refn vcm ib en p1 p1b p1e p1i p1ib p1sp p1spb p1sn p1snb
     p2 p2b p2p p2pb p2n p2nb rst rstb outp outn}
 
-# spines nearest the cells, for the nets that load the amplifier; the two sides
-# are kept apart on spines and tracks to keep coupling across the halves low
-set near_nets {sump outp fold_p top_p bottom_p vss bottom_n top_n fold_n outn sumn}
-set first_tracks {sump outp top_p bottom_p}
-set last_tracks {top_n bottom_n outn sumn}
+# spines nearest the cells, for the nets that load the amplifier; a dash leaves a
+# slot empty. The two sides, and the top plates from the bottom plates, are kept
+# apart on spines and tracks, because coupling there changes the Cs1/Ci1 ratio.
+set near_nets {sump outp - top_p - - bottom_p vss bottom_n - - top_n - outn sumn fold_p fold_n}
+set track_order {sump outp - top_p - - * bottom_p vss bottom_n - - top_n - outn sumn}
 
 # routing pitches (um)
 set track_pitch 0.5
@@ -297,12 +297,28 @@ proc array_row {index} {
     # little fourth metal lies under the stubs that cross them
     lassign [cap_cell $unit_side +20] dummy_cell - - - - dummy_x
     # stub positions: the outer segment of a half leaves at the plate and strip,
-    # an inner one at two more places that keep the fifth metal spacing
-    set slots [list [list $top_x $strip_x] [list [expr {$top_x - 3.4}] [expr {$top_x + 3.55}]]]
+    # an inner one through lanes beside its column, so that its stubs pass over
+    # no plate of the outer segment
+    set slots [list [list $top_x $strip_x] \
+        [list [expr {$top_x - $unit_side / 2.0 - 1.8}] [expr {$strip_x + 3.4}]]]
     set columns [expr {[llength $array_upper] + 2}]
     set rows [expr {$array_rows + 2}]
     set half [expr {$array_rows / 2}]
     set middle [expr {($rows - 1) / 2.0}]
+    set lane 4.0
+    set previous 0
+    set x [expr {-0.5 * $array_pitch_x}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set wide 0
+        if {$column > 0 && $column < $columns - 1} {
+            foreach pattern [list $array_upper $array_lower] {
+                if {[llength [lindex $pattern [expr {$column - 1}]]] > 2} {set wide 1}
+            }
+        }
+        set x [expr {$x + $array_pitch_x + ($previous + $wide) * $lane}]
+        set column_x($column) $x
+        set previous $wide
+    }
 
     # dummy ring
     for {set column 0} {$column < $columns} {incr column} {
@@ -310,14 +326,14 @@ proc array_row {index} {
             set edge_row [expr {$row == 0 || $row == $rows - 1}]
             set edge_column [expr {$column == 0 || $column == $columns - 1}]
             if {!$edge_row && !$edge_column} continue
-            set x [expr {($column + 0.5) * $array_pitch_x}]
+            set x $column_x($column)
             set y [expr {($row - $middle) * $array_pitch_y}]
             lappend rowparts($index) [list $dummy_cell $fx0 $fy0 $x $y]
             lappend rowparts($index) [list metal4 [expr {$x + $dummy_x}] [expr {$y - 1.0}] \
                 [expr {$x + $strip_x + 0.24}] [expr {$y + 1.0}]]
             if {$edge_row && $column < $columns - 1} {
                 lappend rowparts($index) [list metal4 [expr {$x + $strip_x}] [expr {$y - 1.0}] \
-                    [expr {$x + $array_pitch_x + $dummy_x}] [expr {$y + 1.0}]]
+                    [expr {$column_x([expr {$column + 1}]) + $dummy_x}] [expr {$y + 1.0}]]
             }
             if {$edge_column && $row < $rows - 1} {
                 lappend rowparts($index) [list metal4 [expr {$x + $dummy_x - 1.0}] $y \
@@ -328,7 +344,7 @@ proc array_row {index} {
 
     # active units, half a column at a time, in segments from the outer edge inwards
     for {set column 1} {$column < $columns - 1} {incr column} {
-        set x [expr {($column + 0.5) * $array_pitch_x}]
+        set x $column_x($column)
         foreach direction {up down} pattern [list $array_upper $array_lower] {
             set segments [lindex $pattern [expr {$column - 1}]]
             if {[llength $segments] == 1} {lappend segments $half}
@@ -360,8 +376,10 @@ proc array_row {index} {
                 }
                 # vias to the fifth metal sit beyond the plate, clear of the cell's own contacts
                 set pad [expr {$reach > 0 ? 0.59 : -0.59}]
-                lappend rowparts($index) [list metal4 [expr {$x + $top_slot - 0.59}] [expr {$y + 0.5 * $reach}] \
-                    [expr {$x + $top_slot + 0.59}] [expr {$yv + $pad}]]
+                lappend rowparts($index) [list metal4 [expr {$x + $top_x - 0.59}] [expr {$y + 0.5 * $reach}] \
+                    [expr {$x + $top_x + 0.59}] [expr {$yv + $pad}]]
+                lappend rowparts($index) [list metal4 [expr {$x + min($top_x, $top_slot) - 0.59}] [expr {$yv - 0.59}] \
+                    [expr {$x + max($top_x, $top_slot) + 0.59}] [expr {$yv + 0.59}]]
                 lappend rowparts($index) [list metal4 [expr {$x + $strip_x - 0.24}] $y \
                     [expr {$x + $strip_x + 0.24}] $yv]
                 lappend rowparts($index) [list metal4 [expr {$x + min($strip_x, $bottom_slot) - 0.59}] [expr {$yv - 0.59}] \
@@ -377,11 +395,11 @@ proc array_row {index} {
     # dummy ring to ground from its lower left unit
     set y0 [expr {-$middle * $array_pitch_y}]
     set yv [expr {$y0 - $via_reach}]
-    lappend rowparts($index) [list metal4 [expr {0.5 * $array_pitch_x + $dummy_x - 0.59}] [expr {$yv - 0.59}] \
-        [expr {0.5 * $array_pitch_x + $dummy_x + 0.59}] $y0]
-    lappend terminals($index) [list vss [expr {0.5 * $array_pitch_x + $dummy_x}] $yv down metal5 1.7]
+    lappend rowparts($index) [list metal4 [expr {$column_x(0) + $dummy_x - 0.59}] [expr {$yv - 0.59}] \
+        [expr {$column_x(0) + $dummy_x + 0.59}] $y0]
+    lappend terminals($index) [list vss [expr {$column_x(0) + $dummy_x}] $yv down metal5 1.7]
     set extents($index) [list [expr {-($middle + 0.5) * $array_pitch_y}] [expr {($middle + 0.5) * $array_pitch_y}] \
-        0.0 [expr {$columns * $array_pitch_x}]]
+        0.0 [expr {$column_x([expr {$columns - 1}]) + 0.5 * $array_pitch_x}]]
 }
 
 proc cap_row {index} {
@@ -454,28 +472,33 @@ for {set band 0} {$band <= $count} {incr band} {
     }
 }
 
-proc track_order {nets} {
-    global first_tracks last_tracks
-    set head {}
-    set middle {}
-    set tail {}
-    foreach net $first_tracks {if {$net in $nets} {lappend head $net}}
-    foreach net $last_tracks {if {$net in $nets} {lappend tail $net}}
-    foreach net $nets {
-        if {$net ni $first_tracks && $net ni $last_tracks} {lappend middle $net}
+proc order_tracks {nets} {
+    global track_order
+    set result {}
+    foreach entry $track_order {
+        if {$entry eq "*"} {
+            foreach net $nets {
+                if {$net ni $track_order} {lappend result $net}
+            }
+        } elseif {$entry eq "-" || $entry in $nets} {
+            lappend result $entry
+        }
     }
-    return [concat $head $middle $tail]
+    # empty slots only between tracks
+    while {[lindex $result 0] eq "-"} {set result [lrange $result 1 end]}
+    while {[lindex $result end] eq "-"} {set result [lrange $result 0 end-1]}
+    return $result
 }
 for {set band 0} {$band <= $count} {incr band} {
-    set lower($band) [track_order $lower($band)]
-    set upper($band) [track_order $upper($band)]
+    set lower($band) [order_tracks $lower($band)]
+    set upper($band) [order_tracks $upper($band)]
 }
 
 # vertical placement
 
 set y 0.0
 for {set band 0} {$band <= $count} {incr band} {
-    set tracks [expr {[llength $lower($band)] + [llength $upper($band)]}]
+    set tracks [expr {[llength $lower($band)] + [llength $upper($band)] + 1}]
     set height [expr {2 * $band_margin + $tracks * $track_pitch}]
     if {$height < $row_gap} {set height $row_gap}
     if {$band > 0} {
@@ -487,6 +510,8 @@ for {set band 0} {$band <= $count} {incr band} {
         set track_y($band,lower,$net) [expr {$y + $band_margin + ($k + 0.5) * $track_pitch}]
         incr k
     }
+    # an empty slot between the stubs from below and the gates from above
+    if {[llength $lower($band)] && [llength $upper($band)]} {incr k}
     foreach net $upper($band) {
         set track_y($band,upper,$net) [expr {$y + $band_margin + ($k + 0.5) * $track_pitch}]
         incr k
@@ -541,12 +566,16 @@ for {set index 0} {$index < $count} {incr index} {
 
 set spine_nets {}
 foreach net [concat $near_nets $ports] {
-    if {[lsearch -exact $spine_nets $net] < 0} {lappend spine_nets $net}
+    if {$net eq "-" || [lsearch -exact $spine_nets $net] < 0} {lappend spine_nets $net}
 }
 set where {}
 for {set band 0} {$band <= $count} {incr band} {
-    foreach net $lower($band) {dict lappend where $net "$band,lower"}
-    foreach net $upper($band) {dict lappend where $net "$band,upper"}
+    foreach net $lower($band) {
+        if {$net ne "-"} {dict lappend where $net "$band,lower"}
+    }
+    foreach net $upper($band) {
+        if {$net ne "-"} {dict lappend where $net "$band,upper"}
+    }
 }
 foreach net [lsort [dict keys $where]] {
     if {[llength [dict get $where $net]] > 1 && [lsearch -exact $spine_nets $net] < 0} {
@@ -609,6 +638,7 @@ foreach key [array names track_x] {
 
 set index 1
 foreach net $spine_nets {
+    if {$net eq "-"} continue
     set x $spine_x($net)
     if {[info exists spine_y($net)]} {
         set y0 [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.3}]
