@@ -448,8 +448,12 @@ foreach name [array names device] {
     }
 }
 
-# bands: band i lies below row i; its lower tracks take row i-1's upward stubs
-# and its upper tracks row i's downward stubs
+# wiring: every terminal leaves its row on a straight stub (first metal from a
+# transistor, fifth or fourth from a capacitor) to its net's track on second metal
+# in the band above or below; a net on more than one track, and every port, has a
+# spine on third metal left of the rows that joins its tracks.
+# Band i lies below row i; its lower tracks take row i-1's upward stubs and its
+# upper tracks row i's downward stubs.
 
 for {set band 0} {$band <= $count} {incr band} {
     set lower($band) {}
