@@ -57,3 +57,34 @@ benches. ngspice takes the truncation-error tolerance from xtrtol, not trtol, as
 deck holds an XSPICE instance, and that default cut every clock edge into steps of 20 to
 30 ps. A hysteresis band on the input bridge changed nothing. The deck now sets xtrtol = 20
 beside trtol = 20, and the run takes 9 min 35 s at tt.
+
+Hot-corner errors and offset spread that came from the solver
+-------------------------------------------------------------
+
+convert_slow read 1.15 % FSR at ss_hot, wake-up at ff_hot read 0.64 % FSR with errors that
+changed sign with the input, and the 8 mismatch samples at tt spread from -9.5 to +13.6 mV.
+Following the first integrator's output from one clk rise to the next showed single steps
+2 to 15 mV off, and once 55 mV, mostly in the cycle after the bit changed, with the output
+jumping inside one 0.7 ns step that straddled the clock edge. The same 24-cycle runs at
+trtol 1 gave every step within 0.2 mV of a1 (x - y vref) at tt, ss_hot and ff_hot. The
+system decks had run trapezoidal integration at trtol 20, which lets each step across an
+edge leave up to about 0.1 pC of false charge on the summing nodes; trtol 7, trtol 10,
+Gear integration at trtol 7 and 20, and chgtol 1e-16 at trtol 7 still left errors of 2 to
+80 mV in some cycles. The system decks now run at trtol 3 (one include for all of them),
+which matched trtol 1 within 0.2 mV a step and within 0.006 % FSR on the whole wake-up run
+at ff_hot (0.024 against 0.031 %). At trtol 3 convert_slow at ss_hot reads 0.006 % FSR, and
+the first integrator alone shows 1.6 mV sigma of offset over the 8 samples at tt.
+
+Settling at ss_cold held back by the common-mode loop
+-----------------------------------------------------
+
+With transmission gates on the phase-2 top-plate switches and ib1 at 40 uA, settling at
+ss_cold still took 296 ns (599 ns for the test-mode step), while tt took 59 ns. A tail of
+0.2 to 0.5 mV lasted 200 to 300 ns after each step and followed a 100 mV excursion of the
+output common mode, which the switched-capacitor CMFB removed slowly: its switches were
+regular-Vt NMOS that pass about 0.72 V with 1.62 V on the gate and so barely conducted at
+ss_cold. A 5 pF capacitor on vbp, four times the folding bias current, and a longer
+warm-up each changed the figure by less than 10 %. The six CMFB switches are now
+nfet_01v8_lvt, L = 0.35 um, which brings ss_cold to 91, 118 and 104 ns for the three steps.
+The transmission gate on its own had made the test-mode figure worse (431 to 599 ns),
+because it passes the summing-node kick at once and so enlarges the common-mode excursion.
