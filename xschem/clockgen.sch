@@ -70,10 +70,10 @@ C {sky130_stdcells/inv_1.sym} 1380 100 0 0 {name=xyb VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 1340 100 0 0 {name=l9 lab=y}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l10 lab=yb}
 C {sky130_stdcells/inv_2.sym} 100 240 0 0 {name=xrst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 240 0 0 {name=l11 lab=en}
+C {devices/lab_pin.sym} 60 240 0 0 {name=l11 lab=ready}
 C {devices/lab_pin.sym} 140 240 0 1 {name=l12 lab=rst}
 C {sky130_stdcells/inv_4.sym} 420 240 0 0 {name=xrstb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 240 0 0 {name=l13 lab=enb}
+C {devices/lab_pin.sym} 380 240 0 0 {name=l13 lab=rst}
 C {devices/lab_pin.sym} 460 240 0 1 {name=l14 lab=rstb}
 C {sky130_stdcells/nor3_1.sym} 100 520 0 0 {name=xph1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 40 480 0 0 {name=l15 lab=clkb}
@@ -208,3 +208,135 @@ C {devices/lab_pin.sym} 1120 2200 0 1 {name=l107 lab=p2nb}
 C {sky130_stdcells/inv_2.sym} 1380 2200 0 0 {name=xp2n VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1340 2200 0 0 {name=l108 lab=p2nb}
 C {devices/lab_pin.sym} 1420 2200 0 1 {name=l109 lab=p2n}
+T {o21a_1 chain: each stage sets in its phase once the one before is set, and holds} 60 445 0 0 0.2 0.2 {}
+T {until en falls; p2 and p1e, which never overlap; 16 stages release the resets at the 8th phase 1} 60 465 0 0 0.2 0.2 {}
+C {sky130_stdcells/o21a_1.sym} 100 400 0 0 {name=xstage1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 20 360 0 0 {name=l110 lab=stage1}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l111 lab=p2}
+C {devices/lab_pin.sym} 20 440 0 0 {name=l112 lab=en}
+C {devices/lab_pin.sym} 180 400 0 1 {name=l113 lab=stage1}
+C {sky130_stdcells/o21a_1.sym} 420 400 0 0 {name=xstage2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 340 360 0 0 {name=l114 lab=stage2}
+C {devices/lab_pin.sym} 340 400 0 0 {name=l115 lab=p1e}
+C {devices/lab_pin.sym} 340 440 0 0 {name=l116 lab=stage1}
+C {devices/lab_pin.sym} 500 400 0 1 {name=l117 lab=stage2}
+C {sky130_stdcells/o21a_1.sym} 740 400 0 0 {name=xstage3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 660 360 0 0 {name=l118 lab=stage3}
+C {devices/lab_pin.sym} 660 400 0 0 {name=l119 lab=p2}
+C {devices/lab_pin.sym} 660 440 0 0 {name=l120 lab=stage2}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l121 lab=stage3}
+C {sky130_stdcells/o21a_1.sym} 1060 400 0 0 {name=xstage4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 980 360 0 0 {name=l122 lab=stage4}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l123 lab=p1e}
+C {devices/lab_pin.sym} 980 440 0 0 {name=l124 lab=stage3}
+C {devices/lab_pin.sym} 1140 400 0 1 {name=l125 lab=stage4}
+C {sky130_stdcells/o21a_1.sym} 100 2400 0 0 {name=xstage5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 20 2360 0 0 {name=l126 lab=stage5}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l127 lab=p2}
+C {devices/lab_pin.sym} 20 2440 0 0 {name=l128 lab=stage4}
+C {devices/lab_pin.sym} 180 2400 0 1 {name=l129 lab=stage5}
+C {sky130_stdcells/o21a_1.sym} 420 2400 0 0 {name=xstage6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 340 2360 0 0 {name=l130 lab=stage6}
+C {devices/lab_pin.sym} 340 2400 0 0 {name=l131 lab=p1e}
+C {devices/lab_pin.sym} 340 2440 0 0 {name=l132 lab=stage5}
+C {devices/lab_pin.sym} 500 2400 0 1 {name=l133 lab=stage6}
+C {sky130_stdcells/o21a_1.sym} 740 2400 0 0 {name=xstage7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 660 2360 0 0 {name=l134 lab=stage7}
+C {devices/lab_pin.sym} 660 2400 0 0 {name=l135 lab=p2}
+C {devices/lab_pin.sym} 660 2440 0 0 {name=l136 lab=stage6}
+C {devices/lab_pin.sym} 820 2400 0 1 {name=l137 lab=stage7}
+C {sky130_stdcells/o21a_1.sym} 1060 2400 0 0 {name=xstage8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 980 2360 0 0 {name=l138 lab=stage8}
+C {devices/lab_pin.sym} 980 2400 0 0 {name=l139 lab=p1e}
+C {devices/lab_pin.sym} 980 2440 0 0 {name=l140 lab=stage7}
+C {devices/lab_pin.sym} 1140 2400 0 1 {name=l141 lab=stage8}
+C {sky130_stdcells/o21a_1.sym} 100 2540 0 0 {name=xstage9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 20 2500 0 0 {name=l142 lab=stage9}
+C {devices/lab_pin.sym} 20 2540 0 0 {name=l143 lab=p2}
+C {devices/lab_pin.sym} 20 2580 0 0 {name=l144 lab=stage8}
+C {devices/lab_pin.sym} 180 2540 0 1 {name=l145 lab=stage9}
+C {sky130_stdcells/o21a_1.sym} 420 2540 0 0 {name=xstage10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 340 2500 0 0 {name=l146 lab=stage10}
+C {devices/lab_pin.sym} 340 2540 0 0 {name=l147 lab=p1e}
+C {devices/lab_pin.sym} 340 2580 0 0 {name=l148 lab=stage9}
+C {devices/lab_pin.sym} 500 2540 0 1 {name=l149 lab=stage10}
+C {sky130_stdcells/o21a_1.sym} 740 2540 0 0 {name=xstage11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 660 2500 0 0 {name=l150 lab=stage11}
+C {devices/lab_pin.sym} 660 2540 0 0 {name=l151 lab=p2}
+C {devices/lab_pin.sym} 660 2580 0 0 {name=l152 lab=stage10}
+C {devices/lab_pin.sym} 820 2540 0 1 {name=l153 lab=stage11}
+C {sky130_stdcells/o21a_1.sym} 1060 2540 0 0 {name=xstage12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 980 2500 0 0 {name=l154 lab=stage12}
+C {devices/lab_pin.sym} 980 2540 0 0 {name=l155 lab=p1e}
+C {devices/lab_pin.sym} 980 2580 0 0 {name=l156 lab=stage11}
+C {devices/lab_pin.sym} 1140 2540 0 1 {name=l157 lab=stage12}
+C {sky130_stdcells/o21a_1.sym} 100 2680 0 0 {name=xstage13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 20 2640 0 0 {name=l158 lab=stage13}
+C {devices/lab_pin.sym} 20 2680 0 0 {name=l159 lab=p2}
+C {devices/lab_pin.sym} 20 2720 0 0 {name=l160 lab=stage12}
+C {devices/lab_pin.sym} 180 2680 0 1 {name=l161 lab=stage13}
+C {sky130_stdcells/o21a_1.sym} 420 2680 0 0 {name=xstage14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 340 2640 0 0 {name=l162 lab=stage14}
+C {devices/lab_pin.sym} 340 2680 0 0 {name=l163 lab=p1e}
+C {devices/lab_pin.sym} 340 2720 0 0 {name=l164 lab=stage13}
+C {devices/lab_pin.sym} 500 2680 0 1 {name=l165 lab=stage14}
+C {sky130_stdcells/o21a_1.sym} 740 2680 0 0 {name=xstage15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 660 2640 0 0 {name=l166 lab=stage15}
+C {devices/lab_pin.sym} 660 2680 0 0 {name=l167 lab=p2}
+C {devices/lab_pin.sym} 660 2720 0 0 {name=l168 lab=stage14}
+C {devices/lab_pin.sym} 820 2680 0 1 {name=l169 lab=stage15}
+C {sky130_stdcells/o21a_1.sym} 1060 2680 0 0 {name=xstage16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 980 2640 0 0 {name=l170 lab=ready}
+C {devices/lab_pin.sym} 980 2680 0 0 {name=l171 lab=p1e}
+C {devices/lab_pin.sym} 980 2720 0 0 {name=l172 lab=stage15}
+C {devices/lab_pin.sym} 1140 2680 0 1 {name=l173 lab=ready}
+T {10 fF wire load on each stage output; without it the loose tolerances of the system} 60 2760 0 0 0.2 0.2 {}
+T {testbenches let ngspice flip a stage, since the kit cells carry no junction capacitance} 60 2780 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 430 0 0 {name=Cwire1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 250 400 0 0 {name=l300 lab=stage1}
+C {devices/lab_pin.sym} 250 460 0 0 {name=l301 lab=vss}
+C {devices/capa.sym} 570 430 0 0 {name=Cwire2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 570 400 0 0 {name=l302 lab=stage2}
+C {devices/lab_pin.sym} 570 460 0 0 {name=l303 lab=vss}
+C {devices/capa.sym} 890 430 0 0 {name=Cwire3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 890 400 0 0 {name=l304 lab=stage3}
+C {devices/lab_pin.sym} 890 460 0 0 {name=l305 lab=vss}
+C {devices/capa.sym} 1210 430 0 0 {name=Cwire4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1210 400 0 0 {name=l306 lab=stage4}
+C {devices/lab_pin.sym} 1210 460 0 0 {name=l307 lab=vss}
+C {devices/capa.sym} 250 2430 0 0 {name=Cwire5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 250 2400 0 0 {name=l308 lab=stage5}
+C {devices/lab_pin.sym} 250 2460 0 0 {name=l309 lab=vss}
+C {devices/capa.sym} 570 2430 0 0 {name=Cwire6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 570 2400 0 0 {name=l310 lab=stage6}
+C {devices/lab_pin.sym} 570 2460 0 0 {name=l311 lab=vss}
+C {devices/capa.sym} 890 2430 0 0 {name=Cwire7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 890 2400 0 0 {name=l312 lab=stage7}
+C {devices/lab_pin.sym} 890 2460 0 0 {name=l313 lab=vss}
+C {devices/capa.sym} 1210 2430 0 0 {name=Cwire8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1210 2400 0 0 {name=l314 lab=stage8}
+C {devices/lab_pin.sym} 1210 2460 0 0 {name=l315 lab=vss}
+C {devices/capa.sym} 250 2570 0 0 {name=Cwire9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 250 2540 0 0 {name=l316 lab=stage9}
+C {devices/lab_pin.sym} 250 2600 0 0 {name=l317 lab=vss}
+C {devices/capa.sym} 570 2570 0 0 {name=Cwire10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 570 2540 0 0 {name=l318 lab=stage10}
+C {devices/lab_pin.sym} 570 2600 0 0 {name=l319 lab=vss}
+C {devices/capa.sym} 890 2570 0 0 {name=Cwire11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 890 2540 0 0 {name=l320 lab=stage11}
+C {devices/lab_pin.sym} 890 2600 0 0 {name=l321 lab=vss}
+C {devices/capa.sym} 1210 2570 0 0 {name=Cwire12 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1210 2540 0 0 {name=l322 lab=stage12}
+C {devices/lab_pin.sym} 1210 2600 0 0 {name=l323 lab=vss}
+C {devices/capa.sym} 250 2710 0 0 {name=Cwire13 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 250 2680 0 0 {name=l324 lab=stage13}
+C {devices/lab_pin.sym} 250 2740 0 0 {name=l325 lab=vss}
+C {devices/capa.sym} 570 2710 0 0 {name=Cwire14 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 570 2680 0 0 {name=l326 lab=stage14}
+C {devices/lab_pin.sym} 570 2740 0 0 {name=l327 lab=vss}
+C {devices/capa.sym} 890 2710 0 0 {name=Cwire15 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 890 2680 0 0 {name=l328 lab=stage15}
+C {devices/lab_pin.sym} 890 2740 0 0 {name=l329 lab=vss}
+C {devices/capa.sym} 1210 2710 0 0 {name=Cwire16 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1210 2680 0 0 {name=l330 lab=ready}
+C {devices/lab_pin.sym} 1210 2740 0 0 {name=l331 lab=vss}

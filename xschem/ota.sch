@@ -17,6 +17,7 @@ C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=p1}
 C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=p1b}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=p2}
 C {devices/ipin.sym} -400 480 0 0 {name=p13 lab=p2b}
+C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=rst}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=2
 W=40
@@ -659,13 +660,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 1270 0 0 {name=l133 sig_type=std_logic lab=cmsense}
-C {devices/lab_pin.sym} 1240 1300 0 1 {name=l134 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1280 1330 0 0 {name=l135 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1240 1300 0 1 {name=l134 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1280 1330 0 0 {name=l135 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {outputs and sense plates to vcm while en is low} 1320 1350 0 0 0.2 0.2 {}
+T {sense node to vbn until the precharge ends} 1320 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1300 0 0 {name=M35
 L=0.35
-W=0.42
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -678,13 +679,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 1270 0 0 {name=l137 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1660 1300 0 1 {name=l138 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1660 1300 0 1 {name=l138 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1700 1330 0 0 {name=l139 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1700 1300 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {matched to M34} 1740 1350 0 0 0.2 0.2 {}
+T {outputs to vcm until the precharge ends, 4 um holds them within mV against the cm imbalance} 1740 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1300 0 0 {name=M36
 L=0.35
-W=0.42
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -697,10 +698,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 1270 0 0 {name=l141 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2080 1300 0 1 {name=l142 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2080 1300 0 1 {name=l142 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 2120 1330 0 0 {name=l143 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2120 1300 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {matched to M34} 2160 1350 0 0 0.2 0.2 {}
+T {matched to M35} 2160 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M37
 L=0.15
 W=0.42
