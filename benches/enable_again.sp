@@ -49,7 +49,7 @@ wrdata enable_again.dat v(en) v(xdut.rst) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(x
 * judged as in enable_start, from the first phase 2 after the second release
 let half = 0.9
 meas tran enabled when v(en)=half rise=2
-meas tran released when v(xdut.rst)=half fall=last
+meas tran released when v(xdut.rst)=half fall=1 td=$&enabled
 meas tran first_phase2 when v(xdut.p2)=half rise=1 td=$&released
 meas tran clk_rise1 when v(clk)=half rise=1 td=$&enabled
 meas tran clk_rise2 when v(clk)=half rise=2 td=$&enabled

@@ -35,7 +35,7 @@ wrdata enable_start.dat v(en) v(xdut.rst) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(x
 * the few-ns kicks of the phase switches, is printed beside it
 let half = 0.9
 meas tran enabled when v(en)=half rise=1
-meas tran released when v(xdut.rst)=half fall=last
+meas tran released when v(xdut.rst)=half fall=1 td=$&enabled
 meas tran first_phase2 when v(xdut.p2)=half rise=1 td=$&released
 meas tran clk_rise1 when v(clk)=half rise=1
 meas tran clk_rise2 when v(clk)=half rise=2

@@ -3,7 +3,7 @@
 .subckt integrator2 vdd vss v1p v1n refp refn vcm ib en p1 p1b p1e p2 p2b p2p p2pb p2n p2nb
 + rst rstb outp outn
 
-xamp vdd vss ib en sumn sump outp outn vcm p1 p1b p2 p2b rst ota
+xamp vdd vss ib en sumn sump outp outn vcm p1 p1b p2 p2b rst cmgate cmgate ota
 xswitch vdd vss v1p v1n refp refn vcm p1e p1 p1b p2 p2p p2pb p2n p2nb rst rstb sump sumn outp outn
 + switches2
 

@@ -18,6 +18,8 @@ C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=p1b}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=p2}
 C {devices/ipin.sym} -400 480 0 0 {name=p13 lab=p2b}
 C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=rst}
+C {devices/opin.sym} -400 560 0 0 {name=p15 lab=cmfb}
+C {devices/ipin.sym} -400 600 0 0 {name=p16 lab=cmgate}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=2
 W=40
@@ -511,7 +513,7 @@ C {devices/lab_pin.sym} 440 1010 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 1040 0 1 {name=l102 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 440 1070 0 0 {name=l103 sig_type=std_logic lab=cmfb_on}
 C {devices/lab_pin.sym} 440 1040 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {own weak driver, so a testbench can hold cmfb_on low and open the loop} 480 1090 0 0 0.2 0.2 {}
+T {own minimum inverter drives the sense switch from en} 480 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1040 0 0 {name=M27
 L=1
 W=0.42
@@ -716,11 +718,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l145 sig_type=std_logic lab=cmgate}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l145 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} -20 1560 0 1 {name=l146 sig_type=std_logic lab=cmfb_on}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l147 sig_type=std_logic lab=cmsense}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {sense node to the sink gates, open while en is low} 60 1610 0 0 0.2 0.2 {}
+T {sense node to the sink gates through the cmfb and cmgate pins, which the integrator joins and a testbench can break with a probe} 60 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1560 0 0 {name=M38
 L=0.35
 W=0.42
