@@ -706,7 +706,7 @@ C {devices/lab_pin.sym} 2120 1300 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {matched to M35} 2160 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M37
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -722,7 +722,7 @@ C {devices/lab_pin.sym} 20 1530 0 0 {name=l145 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} -20 1560 0 1 {name=l146 sig_type=std_logic lab=cmfb_on}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l147 sig_type=std_logic lab=cmsense}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {sense node to the sink gates through the cmfb and cmgate pins, which the integrator joins and a testbench can break with a probe} 60 1610 0 0 0.2 0.2 {}
+T {sense node to the sink gates through the cmfb and cmgate pins, which the integrator joins and a testbench can break with a probe; 2 um, since its resistance and the sink gates cost cm phase margin at ss_cold} 60 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1560 0 0 {name=M38
 L=0.35
 W=0.42
