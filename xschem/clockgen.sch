@@ -290,8 +290,8 @@ C {devices/lab_pin.sym} 980 2640 0 0 {name=l170 lab=ready}
 C {devices/lab_pin.sym} 980 2680 0 0 {name=l171 lab=p1e}
 C {devices/lab_pin.sym} 980 2720 0 0 {name=l172 lab=stage15}
 C {devices/lab_pin.sym} 1140 2680 0 1 {name=l173 lab=ready}
-T {10 fF wire load on each stage output; without it the loose tolerances of the system} 60 2760 0 0 0.2 0.2 {}
-T {testbenches let ngspice flip a stage, since the kit cells carry no junction capacitance} 60 2780 0 0 0.2 0.2 {}
+T {10 fF wire load on each stage output: under the loose tolerances of the system testbenches ngspice} 60 2760 0 0 0.2 0.2 {}
+T {can set a stage one phase early, as the kit cells carry no junction capacitance; the load makes it rarer} 60 2780 0 0 0.2 0.2 {}
 C {devices/capa.sym} 250 430 0 0 {name=Cwire1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 250 400 0 0 {name=l300 lab=stage1}
 C {devices/lab_pin.sym} 250 460 0 0 {name=l301 lab=vss}
