@@ -17,6 +17,9 @@ C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=p1}
 C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=p1b}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=p2}
 C {devices/ipin.sym} -400 480 0 0 {name=p13 lab=p2b}
+C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=rst}
+C {devices/opin.sym} -400 560 0 0 {name=p15 lab=cmfb}
+C {devices/ipin.sym} -400 600 0 0 {name=p16 lab=cmgate}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=2
 W=40
@@ -510,7 +513,7 @@ C {devices/lab_pin.sym} 440 1010 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 1040 0 1 {name=l102 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 440 1070 0 0 {name=l103 sig_type=std_logic lab=cmfb_on}
 C {devices/lab_pin.sym} 440 1040 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {own weak driver, so a testbench can hold cmfb_on low and open the loop} 480 1090 0 0 0.2 0.2 {}
+T {own minimum inverter drives the sense switch from en} 480 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1040 0 0 {name=M27
 L=1
 W=0.42
@@ -659,13 +662,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 1270 0 0 {name=l133 sig_type=std_logic lab=cmsense}
-C {devices/lab_pin.sym} 1240 1300 0 1 {name=l134 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1280 1330 0 0 {name=l135 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1240 1300 0 1 {name=l134 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1280 1330 0 0 {name=l135 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {outputs and sense plates to vcm while en is low} 1320 1350 0 0 0.2 0.2 {}
+T {sense node to vbn until the precharge ends} 1320 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1300 0 0 {name=M35
 L=0.35
-W=0.42
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -678,13 +681,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 1270 0 0 {name=l137 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1660 1300 0 1 {name=l138 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1660 1300 0 1 {name=l138 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1700 1330 0 0 {name=l139 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1700 1300 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {matched to M34} 1740 1350 0 0 0.2 0.2 {}
+T {outputs to vcm until the precharge ends, 4 um holds them within mV against the cm imbalance} 1740 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1300 0 0 {name=M36
 L=0.35
-W=0.42
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -697,13 +700,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 1270 0 0 {name=l141 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2080 1300 0 1 {name=l142 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2080 1300 0 1 {name=l142 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 2120 1330 0 0 {name=l143 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2120 1300 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {matched to M34} 2160 1350 0 0 0.2 0.2 {}
+T {matched to M35} 2160 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M37
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -715,11 +718,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l145 sig_type=std_logic lab=cmgate}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l145 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} -20 1560 0 1 {name=l146 sig_type=std_logic lab=cmfb_on}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l147 sig_type=std_logic lab=cmsense}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {sense node to the sink gates, open while en is low} 60 1610 0 0 0.2 0.2 {}
+T {sense node to the sink gates through the cmfb and cmgate pins, which the integrator joins and a testbench can break with a probe; 2 um, since its resistance and the sink gates cost cm phase margin at ss_cold} 60 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1560 0 0 {name=M38
 L=0.35
 W=0.42
