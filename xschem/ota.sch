@@ -704,8 +704,8 @@ C {devices/lab_pin.sym} 2080 1300 0 1 {name=l142 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 2120 1330 0 0 {name=l143 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2120 1300 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {matched to M35} 2160 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M37
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=M37
+L=0.35
 W=2
 nf=1
 mult=1
@@ -715,7 +715,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l145 sig_type=std_logic lab=cmfb}
@@ -761,8 +761,8 @@ C {devices/lab_pin.sym} 820 1560 0 1 {name=l154 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 860 1590 0 0 {name=l155 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 860 1560 0 0 {name=l156 sig_type=std_logic lab=vss}
 T {matched to M38} 900 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1560 0 0 {name=M40
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1560 0 0 {name=M40
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -772,16 +772,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 1530 0 0 {name=l157 sig_type=std_logic lab=csp_ctl}
 C {devices/lab_pin.sym} 1240 1560 0 1 {name=l158 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1280 1590 0 0 {name=l159 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1280 1560 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {connects Cs to vbn in phase 1} 1320 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1560 0 0 {name=M41
-L=0.15
+T {connects Cs to vbn in phase 1; lvt, since a regular nmos barely passes vbn at ss_cold} 1320 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1560 0 0 {name=M41
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -791,7 +791,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 1530 0 0 {name=l161 sig_type=std_logic lab=csn_ctl}
@@ -875,8 +875,8 @@ C {devices/lab_pin.sym} 820 1820 0 1 {name=l178 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 860 1850 0 0 {name=l179 sig_type=std_logic lab=csn_out}
 C {devices/lab_pin.sym} 860 1820 0 0 {name=l180 sig_type=std_logic lab=vdd}
 T {matched to M44} 900 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1820 0 0 {name=M46
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1820 0 0 {name=M46
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -886,16 +886,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 1790 0 0 {name=l181 sig_type=std_logic lab=csp_ctl}
 C {devices/lab_pin.sym} 1240 1820 0 1 {name=l182 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1280 1850 0 0 {name=l183 sig_type=std_logic lab=cmsense}
 C {devices/lab_pin.sym} 1280 1820 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {connects Cs to the sense node in phase 2} 1320 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1820 0 0 {name=M47
-L=0.15
+T {connects Cs to the sense node in phase 2; lvt as M40} 1320 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1820 0 0 {name=M47
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -905,7 +905,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 1790 0 0 {name=l185 sig_type=std_logic lab=csn_ctl}
@@ -913,8 +913,8 @@ C {devices/lab_pin.sym} 1660 1820 0 1 {name=l186 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1700 1850 0 0 {name=l187 sig_type=std_logic lab=cmsense}
 C {devices/lab_pin.sym} 1700 1820 0 0 {name=l188 sig_type=std_logic lab=vss}
 T {matched to M46} 1740 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1820 0 0 {name=M48
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1820 0 0 {name=M48
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -924,7 +924,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 1790 0 0 {name=l189 sig_type=std_logic lab=cmsense}
