@@ -31,7 +31,7 @@ xstim stim_ideal stim vddio 0 host_driver
 
 xdut vdd 0 inp inn refp refn vcm clk en fast test stim bitout sd2_modulator
 
-.option reltol=1e-3 trtol=20 klu
+.include system.spice
 
 .tran 1n {off_time + t_disable + window} 0 20n
 

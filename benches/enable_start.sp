@@ -17,7 +17,7 @@ xstim stim_ideal stim vddio 0 host_driver
 
 xdut vdd 0 inp inn refp refn vcm clk en fast test stim bitout sd2_modulator
 
-.option reltol=1e-3 trtol=20 klu
+.include system.spice
 
 .tran 1n {200n + window} 0 5n
 
