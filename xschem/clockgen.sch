@@ -10,10 +10,6 @@ T {inv_2: reset gates, 16 um nmos} 60 285 0 0 0.2 0.2 {}
 T {inv_4: reset gates, 32 um pmos} 380 285 0 0 0.2 0.2 {}
 T {nor3_1: phase 1 waits for phase 2 to be off} 60 565 0 0 0.2 0.2 {}
 T {nor3_1: phase 2 waits for the late phase 1 to be off} 380 565 0 0 0.2 0.2 {}
-T {8 stages set the non-overlap at clk rise} 60 845 0 0 0.2 0.2 {}
-T {8 stages set the non-overlap at clk fall} 60 1265 0 0 0.2 0.2 {}
-T {2 stages: top plates open about 1 ns before the bottom plates} 60 1685 0 0 0.2 0.2 {}
-T {2 stages: feedback switches open about 1 ns after the top plates} 700 1685 0 0 0.2 0.2 {}
 T {or2_1: rises with phase 2, falls late} 1340 1685 0 0 0.2 0.2 {}
 T {buf_4: 80 um of top-plate nmos and the comparator} 60 1965 0 0 0.2 0.2 {}
 T {nand3_2: 32 um pmos} 380 1965 0 0 0.2 0.2 {}
@@ -85,66 +81,6 @@ C {devices/lab_pin.sym} 360 480 0 0 {name=l19 lab=clk}
 C {devices/lab_pin.sym} 360 520 0 0 {name=l20 lab=fb1}
 C {devices/lab_pin.sym} 360 560 0 0 {name=l21 lab=enb}
 C {devices/lab_pin.sym} 480 520 0 1 {name=l22 lab=ph2}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 100 800 0 0 {name=xdf2_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 800 0 0 {name=l23 lab=late2}
-C {devices/lab_pin.sym} 140 800 0 1 {name=l24 lab=fb2_1}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 420 800 0 0 {name=xdf2_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 800 0 0 {name=l25 lab=fb2_1}
-C {devices/lab_pin.sym} 460 800 0 1 {name=l26 lab=fb2_2}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 740 800 0 0 {name=xdf2_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 700 800 0 0 {name=l27 lab=fb2_2}
-C {devices/lab_pin.sym} 780 800 0 1 {name=l28 lab=fb2_3}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1060 800 0 0 {name=xdf2_4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l29 lab=fb2_3}
-C {devices/lab_pin.sym} 1100 800 0 1 {name=l30 lab=fb2_4}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1380 800 0 0 {name=xdf2_5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1340 800 0 0 {name=l31 lab=fb2_4}
-C {devices/lab_pin.sym} 1420 800 0 1 {name=l32 lab=fb2_5}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 100 940 0 0 {name=xdf2_6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 940 0 0 {name=l33 lab=fb2_5}
-C {devices/lab_pin.sym} 140 940 0 1 {name=l34 lab=fb2_6}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 420 940 0 0 {name=xdf2_7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 940 0 0 {name=l35 lab=fb2_6}
-C {devices/lab_pin.sym} 460 940 0 1 {name=l36 lab=fb2_7}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 740 940 0 0 {name=xdf2_8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 700 940 0 0 {name=l37 lab=fb2_7}
-C {devices/lab_pin.sym} 780 940 0 1 {name=l38 lab=fb2}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 100 1220 0 0 {name=xdf1_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 1220 0 0 {name=l39 lab=p1}
-C {devices/lab_pin.sym} 140 1220 0 1 {name=l40 lab=fb1_1}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 420 1220 0 0 {name=xdf1_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 1220 0 0 {name=l41 lab=fb1_1}
-C {devices/lab_pin.sym} 460 1220 0 1 {name=l42 lab=fb1_2}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 740 1220 0 0 {name=xdf1_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 700 1220 0 0 {name=l43 lab=fb1_2}
-C {devices/lab_pin.sym} 780 1220 0 1 {name=l44 lab=fb1_3}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1060 1220 0 0 {name=xdf1_4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1020 1220 0 0 {name=l45 lab=fb1_3}
-C {devices/lab_pin.sym} 1100 1220 0 1 {name=l46 lab=fb1_4}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1380 1220 0 0 {name=xdf1_5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1340 1220 0 0 {name=l47 lab=fb1_4}
-C {devices/lab_pin.sym} 1420 1220 0 1 {name=l48 lab=fb1_5}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 100 1360 0 0 {name=xdf1_6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 1360 0 0 {name=l49 lab=fb1_5}
-C {devices/lab_pin.sym} 140 1360 0 1 {name=l50 lab=fb1_6}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 420 1360 0 0 {name=xdf1_7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 1360 0 0 {name=l51 lab=fb1_6}
-C {devices/lab_pin.sym} 460 1360 0 1 {name=l52 lab=fb1_7}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 740 1360 0 0 {name=xdf1_8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 700 1360 0 0 {name=l53 lab=fb1_7}
-C {devices/lab_pin.sym} 780 1360 0 1 {name=l54 lab=fb1}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 100 1640 0 0 {name=xdl_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 1640 0 0 {name=l55 lab=ph1}
-C {devices/lab_pin.sym} 140 1640 0 1 {name=l56 lab=late1_1}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 420 1640 0 0 {name=xdl_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 1640 0 0 {name=l57 lab=late1_1}
-C {devices/lab_pin.sym} 460 1640 0 1 {name=l58 lab=late1}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 740 1640 0 0 {name=xdh_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 700 1640 0 0 {name=l59 lab=ph2}
-C {devices/lab_pin.sym} 780 1640 0 1 {name=l60 lab=ph2_late_1}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1060 1640 0 0 {name=xdh_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1020 1640 0 0 {name=l61 lab=ph2_late_1}
-C {devices/lab_pin.sym} 1100 1640 0 1 {name=l62 lab=ph2_late}
 C {sky130_stdcells/or2_1.sym} 1380 1640 0 0 {name=xhold2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1320 1620 0 0 {name=l63 lab=ph2}
 C {devices/lab_pin.sym} 1320 1660 0 0 {name=l64 lab=ph2_late}
@@ -340,3 +276,507 @@ C {devices/lab_pin.sym} 890 2740 0 0 {name=l329 lab=vss}
 C {devices/capa.sym} 1210 2710 0 0 {name=Cwire16 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1210 2680 0 0 {name=l330 lab=ready}
 C {devices/lab_pin.sym} 1210 2740 0 0 {name=l331 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 780 0 0 {name=MPdf21
+L=0.6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 750 0 1 {name=l401 lab=vdd}
+C {devices/lab_pin.sym} 80 780 0 0 {name=l402 lab=late2}
+C {devices/lab_pin.sym} 120 810 0 1 {name=l403 lab=df2_ramp1}
+C {devices/lab_pin.sym} 120 780 0 1 {name=l404 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 880 0 0 {name=MNdf21
+L=0.8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 850 0 1 {name=l405 lab=df2_ramp1}
+C {devices/lab_pin.sym} 80 880 0 0 {name=l406 lab=late2}
+C {devices/lab_pin.sym} 120 910 0 1 {name=l407 lab=vss}
+C {devices/lab_pin.sym} 120 880 0 1 {name=l408 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 830 0 0 {name=MCdf21
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l409 lab=vss}
+C {devices/lab_pin.sym} 180 830 0 0 {name=l410 lab=df2_ramp1}
+C {devices/lab_pin.sym} 220 860 0 1 {name=l411 lab=vss}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l412 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=MPdf22
+L=0.6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 750 0 1 {name=l413 lab=vdd}
+C {devices/lab_pin.sym} 280 780 0 0 {name=l414 lab=df2_ramp1}
+C {devices/lab_pin.sym} 320 810 0 1 {name=l415 lab=df2_ramp2}
+C {devices/lab_pin.sym} 320 780 0 1 {name=l416 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=MNdf22
+L=0.8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 850 0 1 {name=l417 lab=df2_ramp2}
+C {devices/lab_pin.sym} 280 880 0 0 {name=l418 lab=df2_ramp1}
+C {devices/lab_pin.sym} 320 910 0 1 {name=l419 lab=vss}
+C {devices/lab_pin.sym} 320 880 0 1 {name=l420 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 830 0 0 {name=MCdf22
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l421 lab=vss}
+C {devices/lab_pin.sym} 380 830 0 0 {name=l422 lab=df2_ramp2}
+C {devices/lab_pin.sym} 420 860 0 1 {name=l423 lab=vss}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l424 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 780 0 0 {name=MPdf23
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 750 0 1 {name=l425 lab=vdd}
+C {devices/lab_pin.sym} 480 780 0 0 {name=l426 lab=df2_ramp2}
+C {devices/lab_pin.sym} 520 810 0 1 {name=l427 lab=df2_sharp}
+C {devices/lab_pin.sym} 520 780 0 1 {name=l428 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 880 0 0 {name=MNdf23
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 850 0 1 {name=l429 lab=df2_sharp}
+C {devices/lab_pin.sym} 480 880 0 0 {name=l430 lab=df2_ramp2}
+C {devices/lab_pin.sym} 520 910 0 1 {name=l431 lab=vss}
+C {devices/lab_pin.sym} 520 880 0 1 {name=l432 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 780 0 0 {name=MPdf24
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 750 0 1 {name=l433 lab=vdd}
+C {devices/lab_pin.sym} 680 780 0 0 {name=l434 lab=df2_sharp}
+C {devices/lab_pin.sym} 720 810 0 1 {name=l435 lab=fb2}
+C {devices/lab_pin.sym} 720 780 0 1 {name=l436 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MNdf24
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 850 0 1 {name=l437 lab=fb2}
+C {devices/lab_pin.sym} 680 880 0 0 {name=l438 lab=df2_sharp}
+C {devices/lab_pin.sym} 720 910 0 1 {name=l439 lab=vss}
+C {devices/lab_pin.sym} 720 880 0 1 {name=l440 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MPdf11
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1170 0 1 {name=l441 lab=vdd}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l442 lab=p1}
+C {devices/lab_pin.sym} 120 1230 0 1 {name=l443 lab=df1_ramp1}
+C {devices/lab_pin.sym} 120 1200 0 1 {name=l444 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MNdf11
+L=0.7
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1270 0 1 {name=l445 lab=df1_ramp1}
+C {devices/lab_pin.sym} 80 1300 0 0 {name=l446 lab=p1}
+C {devices/lab_pin.sym} 120 1330 0 1 {name=l447 lab=vss}
+C {devices/lab_pin.sym} 120 1300 0 1 {name=l448 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1250 0 0 {name=MCdf11
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1220 0 1 {name=l449 lab=vss}
+C {devices/lab_pin.sym} 180 1250 0 0 {name=l450 lab=df1_ramp1}
+C {devices/lab_pin.sym} 220 1280 0 1 {name=l451 lab=vss}
+C {devices/lab_pin.sym} 220 1250 0 1 {name=l452 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=MPdf12
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l453 lab=vdd}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l454 lab=df1_ramp1}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l455 lab=df1_ramp2}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=l456 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MNdf12
+L=0.7
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=l457 lab=df1_ramp2}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l458 lab=df1_ramp1}
+C {devices/lab_pin.sym} 320 1330 0 1 {name=l459 lab=vss}
+C {devices/lab_pin.sym} 320 1300 0 1 {name=l460 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MCdf12
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1220 0 1 {name=l461 lab=vss}
+C {devices/lab_pin.sym} 380 1250 0 0 {name=l462 lab=df1_ramp2}
+C {devices/lab_pin.sym} 420 1280 0 1 {name=l463 lab=vss}
+C {devices/lab_pin.sym} 420 1250 0 1 {name=l464 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=MPdf13
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 1170 0 1 {name=l465 lab=vdd}
+C {devices/lab_pin.sym} 480 1200 0 0 {name=l466 lab=df1_ramp2}
+C {devices/lab_pin.sym} 520 1230 0 1 {name=l467 lab=df1_sharp}
+C {devices/lab_pin.sym} 520 1200 0 1 {name=l468 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MNdf13
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 1270 0 1 {name=l469 lab=df1_sharp}
+C {devices/lab_pin.sym} 480 1300 0 0 {name=l470 lab=df1_ramp2}
+C {devices/lab_pin.sym} 520 1330 0 1 {name=l471 lab=vss}
+C {devices/lab_pin.sym} 520 1300 0 1 {name=l472 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1200 0 0 {name=MPdf14
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 1170 0 1 {name=l473 lab=vdd}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l474 lab=df1_sharp}
+C {devices/lab_pin.sym} 720 1230 0 1 {name=l475 lab=fb1}
+C {devices/lab_pin.sym} 720 1200 0 1 {name=l476 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1300 0 0 {name=MNdf14
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 1270 0 1 {name=l477 lab=fb1}
+C {devices/lab_pin.sym} 680 1300 0 0 {name=l478 lab=df1_sharp}
+C {devices/lab_pin.sym} 720 1330 0 1 {name=l479 lab=vss}
+C {devices/lab_pin.sym} 720 1300 0 1 {name=l480 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1620 0 0 {name=MPdl1
+L=1.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1590 0 1 {name=l481 lab=vdd}
+C {devices/lab_pin.sym} 80 1620 0 0 {name=l482 lab=ph1}
+C {devices/lab_pin.sym} 120 1650 0 1 {name=l483 lab=late1b}
+C {devices/lab_pin.sym} 120 1620 0 1 {name=l484 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1720 0 0 {name=MNdl1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1690 0 1 {name=l485 lab=late1b}
+C {devices/lab_pin.sym} 80 1720 0 0 {name=l486 lab=ph1}
+C {devices/lab_pin.sym} 120 1750 0 1 {name=l487 lab=vss}
+C {devices/lab_pin.sym} 120 1720 0 1 {name=l488 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1620 0 0 {name=MPdl2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1590 0 1 {name=l489 lab=vdd}
+C {devices/lab_pin.sym} 280 1620 0 0 {name=l490 lab=late1b}
+C {devices/lab_pin.sym} 320 1650 0 1 {name=l491 lab=late1}
+C {devices/lab_pin.sym} 320 1620 0 1 {name=l492 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1720 0 0 {name=MNdl2
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1690 0 1 {name=l493 lab=late1}
+C {devices/lab_pin.sym} 280 1720 0 0 {name=l494 lab=late1b}
+C {devices/lab_pin.sym} 320 1750 0 1 {name=l495 lab=vss}
+C {devices/lab_pin.sym} 320 1720 0 1 {name=l496 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1620 0 0 {name=MPdh1
+L=3.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 1590 0 1 {name=l497 lab=vdd}
+C {devices/lab_pin.sym} 680 1620 0 0 {name=l498 lab=ph2}
+C {devices/lab_pin.sym} 720 1650 0 1 {name=l499 lab=ph2_lateb}
+C {devices/lab_pin.sym} 720 1620 0 1 {name=l500 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1720 0 0 {name=MNdh1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 1690 0 1 {name=l501 lab=ph2_lateb}
+C {devices/lab_pin.sym} 680 1720 0 0 {name=l502 lab=ph2}
+C {devices/lab_pin.sym} 720 1750 0 1 {name=l503 lab=vss}
+C {devices/lab_pin.sym} 720 1720 0 1 {name=l504 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1620 0 0 {name=MPdh2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 1590 0 1 {name=l505 lab=vdd}
+C {devices/lab_pin.sym} 880 1620 0 0 {name=l506 lab=ph2_lateb}
+C {devices/lab_pin.sym} 920 1650 0 1 {name=l507 lab=ph2_late}
+C {devices/lab_pin.sym} 920 1620 0 1 {name=l508 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1720 0 0 {name=MNdh2
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 1690 0 1 {name=l509 lab=ph2_late}
+C {devices/lab_pin.sym} 880 1720 0 0 {name=l510 lab=ph2_lateb}
+C {devices/lab_pin.sym} 920 1750 0 1 {name=l511 lab=vss}
+C {devices/lab_pin.sym} 920 1720 0 1 {name=l512 lab=vss}
