@@ -27,7 +27,7 @@ xcompare vdd 0 vcm vcm p1e en q qb comparator
 cota_p1 p1 0 20f
 cota_p2 p2 0 20f
 cota_p2b p2b 0 15f
-cota_rst rst 0 100f
+cota_rst rst 0 50f
 
 .tran 0.05n 0.62u 0 0.1n
 
