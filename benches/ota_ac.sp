@@ -67,7 +67,7 @@ xp2b_2s p2b_2s_ideal p2b_2s vdd 0 host_driver
 * OTA1 in the phase-1 network, fast mode
 xa1f vdd 0 ib_a1f en ip_a1f in_a1f outp_a1f outn_a1f vcm p1_1f p1b_1f p2_1f p2b_1f 0
 + cmfb_a1f cmgate_a1f ota
-xs_a1f vdd 0 vcm vcm refp refn vcm vdd vdd 0 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd
+xs_a1f vdd 0 vcm vcm refp refn vcm vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
 + sump_a1f sumn_a1f outp_a1f outn_a1f switches1
 cwire_sp_a1f sump_a1f 0 20f
 cwire_sn_a1f sumn_a1f 0 20f
@@ -90,7 +90,7 @@ vhold_a1f hold_a1f 0 0.6
 * OTA1 in the phase-2 network, fast mode
 xa2f vdd 0 ib_a2f en ip_a2f in_a2f outp_a2f outn_a2f vcm p1_2f p1b_2f p2_2f p2b_2f 0
 + cmfb_a2f cmgate_a2f ota
-xs_a2f vdd 0 vcm vcm refp refn vcm 0 0 vdd 0 vdd 0 vdd vdd vdd 0 0 vdd 0 vdd
+xs_a2f vdd 0 vcm vcm refp refn vcm 0 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd
 + sump_a2f sumn_a2f outp_a2f outn_a2f switches1
 cwire_sp_a2f sump_a2f 0 20f
 cwire_sn_a2f sumn_a2f 0 20f
@@ -113,7 +113,7 @@ vhold_a2f hold_a2f 0 0.6
 * OTA2 in the phase-1 network, fast mode
 xb1f vdd 0 ib_b1f en ip_b1f in_b1f outp_b1f outn_b1f vcm p1_1f p1b_1f p2_1f p2b_1f 0
 + cmfb_b1f cmgate_b1f ota
-xs_b1f vdd 0 vcm vcm refp refn vcm vdd vdd 0 0 0 vdd 0 vdd 0 vdd
+xs_b1f vdd 0 vcm vcm refp refn vcm vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd
 + sump_b1f sumn_b1f outp_b1f outn_b1f switches2
 cwire_sp_b1f sump_b1f 0 10f
 cwire_sn_b1f sumn_b1f 0 10f
@@ -136,7 +136,7 @@ vhold_b1f hold_b1f 0 0.6
 * OTA2 in the phase-2 network, fast mode
 xb2f vdd 0 ib_b2f en ip_b2f in_b2f outp_b2f outn_b2f vcm p1_2f p1b_2f p2_2f p2b_2f 0
 + cmfb_b2f cmgate_b2f ota
-xs_b2f vdd 0 vcm vcm refp refn vcm 0 0 vdd vdd vdd 0 0 vdd 0 vdd
+xs_b2f vdd 0 vcm vcm refp refn vcm 0 0 vdd vdd 0 vdd 0 0 vdd 0 vdd
 + sump_b2f sumn_b2f outp_b2f outn_b2f switches2
 cwire_sp_b2f sump_b2f 0 10f
 cwire_sn_b2f sumn_b2f 0 10f
@@ -159,7 +159,7 @@ vhold_b2f hold_b2f 0 0.6
 * OTA1 in the phase-1 network, slow mode
 xa1s vdd 0 ib_a1s en ip_a1s in_a1s outp_a1s outn_a1s vcm p1_1s p1b_1s p2_1s p2b_1s 0
 + cmfb_a1s cmgate_a1s ota
-xs_a1s vdd 0 vcm vcm refp refn vcm vdd vdd 0 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd
+xs_a1s vdd 0 vcm vcm refp refn vcm vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
 + sump_a1s sumn_a1s outp_a1s outn_a1s switches1
 cwire_sp_a1s sump_a1s 0 20f
 cwire_sn_a1s sumn_a1s 0 20f
@@ -182,7 +182,7 @@ vhold_a1s hold_a1s 0 0.6
 * OTA1 in the phase-2 network, slow mode
 xa2s vdd 0 ib_a2s en ip_a2s in_a2s outp_a2s outn_a2s vcm p1_2s p1b_2s p2_2s p2b_2s 0
 + cmfb_a2s cmgate_a2s ota
-xs_a2s vdd 0 vcm vcm refp refn vcm 0 0 vdd 0 vdd 0 vdd vdd vdd 0 0 vdd 0 vdd
+xs_a2s vdd 0 vcm vcm refp refn vcm 0 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd
 + sump_a2s sumn_a2s outp_a2s outn_a2s switches1
 cwire_sp_a2s sump_a2s 0 20f
 cwire_sn_a2s sumn_a2s 0 20f
@@ -205,7 +205,7 @@ vhold_a2s hold_a2s 0 0.6
 * OTA2 in the phase-1 network, slow mode
 xb1s vdd 0 ib_b1s en ip_b1s in_b1s outp_b1s outn_b1s vcm p1_1s p1b_1s p2_1s p2b_1s 0
 + cmfb_b1s cmgate_b1s ota
-xs_b1s vdd 0 vcm vcm refp refn vcm vdd vdd 0 0 0 vdd 0 vdd 0 vdd
+xs_b1s vdd 0 vcm vcm refp refn vcm vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd
 + sump_b1s sumn_b1s outp_b1s outn_b1s switches2
 cwire_sp_b1s sump_b1s 0 10f
 cwire_sn_b1s sumn_b1s 0 10f
@@ -228,7 +228,7 @@ vhold_b1s hold_b1s 0 0.6
 * OTA2 in the phase-2 network, slow mode
 xb2s vdd 0 ib_b2s en ip_b2s in_b2s outp_b2s outn_b2s vcm p1_2s p1b_2s p2_2s p2b_2s 0
 + cmfb_b2s cmgate_b2s ota
-xs_b2s vdd 0 vcm vcm refp refn vcm 0 0 vdd vdd vdd 0 0 vdd 0 vdd
+xs_b2s vdd 0 vcm vcm refp refn vcm 0 0 vdd vdd 0 vdd 0 0 vdd 0 vdd
 + sump_b2s sumn_b2s outp_b2s outn_b2s switches2
 cwire_sp_b2s sump_b2s 0 10f
 cwire_sn_b2s sumn_b2s 0 10f

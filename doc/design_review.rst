@@ -134,57 +134,71 @@ part that carries the test is not built yet and the item stands in the open list
        gate drive, so settling there takes 290 ns while a slew-plus-linear estimate gives
        about 126 ns.
      - high
-     - Transmission gates on the top-plate switches of both networks.
-     - Pending: settle at every corner, and switch_ron over 0.9 to 1.2 V for this switch.
-       The settle row stands in the open list with its ss_cold figure.
+     - Transmission gates on the top-plate switches of both networks. Most of the 290 ns
+       turned out to come from the common-mode feedback, whose regular-Vt switches barely
+       passed vbn at ss_cold; they are lvt now (design failures, "Settling at ss_cold held
+       back by the common-mode loop").
+     - settle at every corner on integrator1's extraction (rows settle, settle_test,
+       settle_peak); switch_ron prints ron_sum_ohm and ron_sum2_ohm for the new gates over
+       0.9 to 1.2 V (446 and 889 ohm at ss_cold against about 80 kohm for the NMOS alone).
    * - D2
      - The settling budget has no slewing, and the settle row's step is the smallest one
        the first integrator meets. A test-mode step (1.6 V differential on the bottom
        plates) or a -6 dBFS peak against the opposite bit needs about 183 and 155 ns at
        ss_cold by hand estimate.
      - high
-     - OTA1 sized for the largest step at ss_cold; the settle bench prints the test-mode
-       and peak steps as well, held by rows of the project's configuration.
-     - Pending: settle with all three steps at every corner.
+     - ib1 doubled to 40 uA in fast mode (10 uA slow); the settle bench prints the
+       test-mode and peak steps as well, held by the project's rows settle_test and
+       settle_peak at 150 ns.
+     - settle at every corner with all three steps. On the schematic at ss_cold: 88.7,
+       114.9 and 101.8 ns (signoff sim of settle at ss_cold).
    * - D3
      - The wake-up error of the 8 mismatch samples at tt spreads from -9.5 to +13.6 mV
        (sigma 6.7 mV), about five times what OTA1's devices explain, and the path is not
        known.
      - high
-     - Mismatch turned on one block at a time on the worst sample, and the path fixed at
-       its cause.
-     - wakeup_mismatch at tt (met, worst 0.848 % FSR); the search and the same samples at
-       the other corners are pending.
+     - Not a circuit path: the spread came from the solver tolerance of the system runs
+       (design failures, "Hot-corner errors and offset spread that came from the solver").
+       At trtol 3 the first integrator alone drifts by an input-referred offset of -2.5 to
+       +2.7 mV over the 8 samples at tt (sigma 1.6 mV), which matches its devices.
+     - wakeup_mismatch at tt in CI; ``make mismatch`` for the other corners and slow mode.
    * - D4
      - ota_ac biases the OTAs from ideal 20 and 10 uA sources at every corner, never runs
        slow mode, and forces the CMFB's inner node from a bench source.
      - medium
-     - Bias from the bias cell at the corner in both modes, with the CMFB as built.
-     - Pending: ota_ac at every corner in both modes.
+     - ota_ac instantiates the bias cell in both modes, the OTA and both switch networks
+       as built, and breaks the common-mode loop with a probe between the OTA's cmfb and
+       cmgate pins.
+     - ota_gain, ota_phase_margin and cmfb_phase_margin at every corner, both modes, both
+       OTAs and both phase networks.
    * - D5
      - DC errors at the hot corners that neither an offset nor a gain error explains
        (convert_slow 1.15 % FSR at ss_hot with the y = 1 step 4.6 % too large; +7.9 mV at
        -0.4 V and -7.0 mV at +0.05 V at ff_hot).
      - high
-     - Follow the charge on the summing nodes over one cycle of each bit at ss_hot (slow)
-       and ff_hot (fast) and fix the cause; off-state leakage of the lvt switches is the
-       first candidate.
-     - Pending: wakeup and convert_slow at every corner, and wake-up rows at other DC
-       inputs. convert_slow stands in the open list with its ss_hot figure.
+     - Following the charge from one clk rise to the next showed single steps 2 to 80 mV
+       off in some cycles only when the solver's truncation tolerance was loose; at trtol 1
+       and 3 every step lay within 0.2 mV of its ideal value. The system runs now use
+       trtol 3 from one include (design failures, "Hot-corner errors and offset spread
+       that came from the solver"). No leakage path was found.
+     - wakeup, convert_slow, wakeup_low and wakeup_high at every corner in CI. At trtol 3
+       convert_slow at ss_hot reads 0.006 % FSR and wake_fast at ff_hot 0.024 % (0.031 %
+       at trtol 1).
    * - D6
      - At enable both OTA outputs leave vcm for about 1.2 us, and with 0.9 FS at the input
        v2 sits at the rails for 30 us, so a wake-up window at 10 us reads wrong.
      - high
-     - Precharge after enable (P1).
-     - Pending: wake-up at -0.7 and +0.7 V at every corner, and a bench of the first
-       3 us after enable.
+     - Precharge after enable (P1): the clock generator holds both integrators in reset for
+       8 clk cycles after en, the OTAs hold their outputs at vcm and the CMFB sense node at
+       vbn until then, and the release falls on a phase-2 boundary.
+     - enable_start (rows enable_cm1 and enable_cm2, 50 mV) at every corner; wakeup_low
+       and wakeup_high at -0.7 and +0.7 V at every corner.
    * - D7
      - The stimulus run could not finish, because any XSPICE instance makes ngspice take
-       its truncation tolerance from xtrtol, whose default is far tighter than trtol = 20.
+       its truncation tolerance from xtrtol, whose default is far tighter than trtol.
      - medium
-     - stimulus_tt sets xtrtol = 20 beside trtol = 20.
-     - stimulus_tt at tt in CI (row track_stimulus): 0.262 % FSR, 9 min 35 s on one core
-       (signoff sim of stimulus_tt at tt).
+     - stimulus_tt sets xtrtol beside trtol (both 3 now, see D5).
+     - stimulus_tt at tt in CI (row track_stimulus).
    * - D8
      - The planned self-test band measure (sinc3 at 64 and a low-pass with its transition
        at 9.5 to 10.5 kHz) reads up to 1.5 dB low, because 17 to 42 % of the in-band noise
@@ -199,9 +213,13 @@ part that carries the test is not built yet and the item stands in the open list
        node drifts about 1 V/ms at 85 C, the right level depends on the mode, and no bench
        starts from a held state.
      - high
-     - Precharge after enable, released at a phase-2 boundary once the bias runs.
-     - Pending: first enable, an enable after 1 ms of en low at ff_hot, and a mode change
-       while en is low.
+     - Precharge after enable, released at a phase-2 boundary after 8 clk cycles, which
+       covers the 1.2 to 2.2 us that the OTAs' own cascode and sink biases need.
+     - enable_start at every corner (first enable after power-up). enable_again, outside
+       CI: 1 ms of en low at ff_hot gave 35.1 and 17.5 mV; fast to slow while en is low
+       gave 11.8 and 10.9 mV at tt and 1.4 and 1.5 mV at ss_cold (both OTAs, from the first
+       phase 2). These three runs were made before the last change to the sense switch
+       and at trtol 20.
    * - P2
      - Test-mode readings of a part at the SNDR limit and of one 3 dB below lie about
        1.2 dB apart, so a midway threshold tolerates only about 0.6 dB of self-test error.
@@ -225,6 +243,7 @@ part that carries the test is not built yet and the item stands in the open list
      - Running settle on the drawn integrator1 with ideal bias sources would judge the
        layout at a current that the chip never gets (20 uA against 14 uA at ss_cold).
      - medium
-     - integrator1's own configuration runs the same settle bench, with the bias, clock
-       generator and second integrator from their schematics.
-     - Pending with the drawn integrator1.
+     - integrator1's own configuration runs the same settle bench, with integrator1 from
+       its extraction and the bias, clock generator and second integrator from their
+       schematics.
+     - signoff run of signoff/integrator1.toml (DRC, LVS, extraction, settle rows).
