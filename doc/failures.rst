@@ -35,11 +35,17 @@ Clock generator too costly to simulate
 The first clock generator drove the phase-2 switches with an inv_16 behind a nand3_4 and
 the top plates with a buf_8, and used 24 delay buffers. ngspice evaluates each finger of a
 kit cell as its own transistor, so the cell held about two thirds of the modulator's
-circuit equations, and a 3 us run of the modulator took 88 s, so a 110 us wake-up run
-could not finish within 30 minutes. The drivers are now inv_4 and buf_4 with 1 ns edges
-on the 0.5 pF phase-2 load, and the non-overlap chains hold 8 delay buffers each, which
-gives 2.3 and 3.1 ns of non-overlap at tt, 3.9 and 5.1 ns at ss_cold and 1.8 and 2.4 ns at
-ff_hot.
+circuit equations, and a 3 us run of the modulator took 88 s. The drivers then became inv_4
+and buf_4 and the non-overlap chains 8 clkdlybuf4s50_1 each, which still left 330 kit
+transistors, and once the system runs moved to trtol 3 (see below) a wake_fast run took
+25 minutes at tt and did not finish in 30 at ff_hot. Each non-overlap delay is now two
+slow inverters into 2 um by 2 um NMOS gate capacitors and two squaring inverters, each late
+phase one inverter with a long PMOS (1.5 and 3 um) and an output inverter, and every driver
+and output gate is one device per input with the kit's widths in fingers. The clock
+generator went from 458 kit transistors (with the precharge count) to 234 devices, and
+wake_fast at tt took 7 min 4 s against 24 min 56 s with the same error to one count of the
+bit mean. The gaps between phases are 2.9 and 3.7 ns at tt, 4.7 and 6.0 ns at ss_cold and
+2.2 and 2.8 ns at ff_hot (clockgen_timing).
 
 Kit delay gates refused by the simulator
 ----------------------------------------
@@ -88,3 +94,14 @@ warm-up each changed the figure by less than 10 %. The six CMFB switches are now
 nfet_01v8_lvt, L = 0.35 um, which brings ss_cold to 91, 118 and 104 ns for the three steps.
 The transmission gate on its own had made the test-mode figure worse (431 to 599 ns),
 because it passes the summing-node kick at once and so enlarges the common-mode excursion.
+
+Precharge count built from kit flip-flops
+-----------------------------------------
+
+The first precharge count used dfrtp_1 and dfrbp_1 flip-flops. At trtol 20 a chain of them
+miscounted or reset by itself, in isolation too, and in the modulator at ff_hot it never
+released the integrators; only reltol 1e-4 with trtol 1 counted right. The count is now a
+chain of 16 static o21a_1 set stages, clocked alternately by p2 and p1e, which releases the
+integrators at the eighth p1e rise after en. At trtol 20 that chain also set a stage one
+phase early now and then, when a time step spanned the gap between p2 and p1e; at trtol 3
+it released at 2.93 us at every corner in fast mode.
