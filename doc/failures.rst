@@ -104,4 +104,4 @@ released the integrators; only reltol 1e-4 with trtol 1 counted right. The count
 chain of 16 static o21a_1 set stages, clocked alternately by p2 and p1e, which releases the
 integrators at the eighth p1e rise after en. At trtol 20 that chain also set a stage one
 phase early now and then, when a time step spanned the gap between p2 and p1e; at trtol 3
-it released at 2.93 us at every corner in fast mode.
+it released at the eighth cycle (2.93 us) in enable_start at tt.
