@@ -15,7 +15,7 @@ LAYOUT := build/layout/integrator1.gds
 
 .PHONY: all netlists logic layout test pytest signoff pending main peaks plots crossings mismatch clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 

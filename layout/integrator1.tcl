@@ -18,6 +18,7 @@ set devices {
     Mdhpp plvt  16  0.35  2  1  bottom_p  p2pb  refp
     Mdlpp plvt  16  0.35  2  1  bottom_p  p2nb  refn
     Mrspp plvt   8  0.35  2  1  sump  rstb  outp
+    Mtspp plvt  40  0.35  4  1  top_p  p2b  sump
     Mtvn  nlvt  20  0.35  2  1  top_n  p1e  vcm
     Mtsn  nlvt  40  0.35  4  1  top_n  p2  sumn
     Minnn nlvt   8  0.35  2  1  bottom_n  p1i  inn
@@ -32,6 +33,7 @@ set devices {
     Mdhnp plvt  16  0.35  2  1  bottom_n  p2pb  refn
     Mdlnp plvt  16  0.35  2  1  bottom_n  p2nb  refp
     Mrsnp plvt   8  0.35  2  1  sumn  rstb  outn
+    Mtsnp plvt  40  0.35  4  1  top_n  p2b  sumn
 
     M1    nlvt  40  2     4  2  fold_n  sumn  tail
     M2    nlvt  40  2     4  2  fold_p  sump  tail
@@ -112,7 +114,7 @@ set rows {
     array
     {Mtvp Mtsp Minpn Mshpn Mslpn Mdhpn Mdlpn Mrspn | Mrsnn Mdlnn Mdhnn Mslnn Mshnn Minnn Mtsn Mtvn |
         M21 M27 M28 M29 M30 M31 M37 M40 M41 M46 M47 M48 Minvn | M34 M35 M36 M38 M39 M42 M44}
-    {Minpp Mshpp Mslpp Mdhpp Mdlpp Mrspp | Mrsnp Mdlnp Mdhnp Mslnp Mshnp Minnp |
+    {Mtspp Minpp Mshpp Mslpp Mdhpp Mdlpp Mrspp | Mrsnp Mdlnp Mdhnp Mslnp Mshnp Minnp Mtsnp |
         M7 M8 M16 M23 M26 M32 M33 | M18 Minvp | M43 M45}
     {M4 M17 M19 M3 | M1 M2 M2 M1 | M24 M25 | M9 | M11 M12 M13 M14 M14 M13 M12 M11 | M10}
     {M15 M20 M22 M5 M6 M6 M5 M5 M6 M6 M5 M5 M6 M6 M5 M5 M6 M6 M5}
