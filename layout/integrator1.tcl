@@ -68,21 +68,21 @@ set devices {
     M31   nfet  0.42  0.15  1  1  cmgate  en_b  vss
     M32   pfet  0.42  0.15  1  1  vbp  en  vdd
     M33   pfet  0.42  0.15  1  1  vbpc  en  vdd
-    M34   nlvt  0.42  0.35  1  1  cmsense  en_b  vcm
-    M35   nlvt  0.42  0.35  1  1  outp  en_b  vcm
-    M36   nlvt  0.42  0.35  1  1  outn  en_b  vcm
-    M37   nfet  0.42  0.15  1  1  cmgate  cmfb_on  cmsense
+    M34   nlvt  0.42  0.35  1  1  cmsense  rst  vbn
+    M35   nlvt  4     0.35  1  1  outp  rst  vcm
+    M36   nlvt  4     0.35  1  1  outn  rst  vcm
+    M37   nlvt  2     0.35  1  1  cmgate  cmfb_on  cmsense
     M38   nlvt  0.42  0.35  1  1  csp_out  p1  vcm
     M39   nlvt  0.42  0.35  1  1  csn_out  p1  vcm
-    M40   nfet  0.42  0.15  1  1  csp_ctl  p1  vbn
-    M41   nfet  0.42  0.15  1  1  csn_ctl  p1  vbn
+    M40   nlvt  0.42  0.35  1  1  csp_ctl  p1  vbn
+    M41   nlvt  0.42  0.35  1  1  csn_ctl  p1  vbn
     M42   nlvt  0.42  0.35  1  1  csp_out  p2  outp
     M43   plvt  0.42  0.35  1  1  csp_out  p2b  outp
     M44   nlvt  0.42  0.35  1  1  csn_out  p2  outn
     M45   plvt  0.42  0.35  1  1  csn_out  p2b  outn
-    M46   nfet  0.42  0.15  1  1  csp_ctl  p2  cmsense
-    M47   nfet  0.42  0.15  1  1  csn_ctl  p2  cmsense
-    M48   nfet  0.42  0.15  1  1  cmsense  p2b  cmsense
+    M46   nlvt  0.42  0.35  1  1  csp_ctl  p2  cmsense
+    M47   nlvt  0.42  0.35  1  1  csn_ctl  p2  cmsense
+    M48   nlvt  0.42  0.35  1  1  cmsense  p2b  cmsense
     Minvn nfet  0.65  0.15  1  1  en_b  en  vss
     Minvp phvt  1     0.15  1  1  en_b  en  vdd
 }
@@ -113,7 +113,7 @@ set array_nets {
 set rows {
     array
     {Mtvp Mtsp Minpn Mshpn Mslpn Mdhpn Mdlpn Mrspn | Mrsnn Mdlnn Mdhnn Mslnn Mshnn Minnn Mtsn Mtvn |
-        M21 M27 M28 M29 M30 M31 M37 M40 M41 M46 M47 M48 Minvn | M34 M35 M36 M38 M39 M42 M44}
+        M21 M27 M28 M29 M30 M31 Minvn | M34 M35 M36 M37 M38 M39 M40 M41 M42 M44 M46 M47 M48}
     {Mtspp Minpp Mshpp Mslpp Mdhpp Mdlpp Mrspp | Mrsnp Mdlnp Mdhnp Mslnp Mshnp Minnp Mtsnp |
         M7 M8 M16 M23 M26 M32 M33 | M18 Minvp | M43 M45}
     {M4 M17 M19 M3 | M1 M2 M2 M1 | M24 M25 | M9 | M11 M12 M13 M14 M14 M13 M12 M11 | M10}
