@@ -516,8 +516,12 @@ for {set band 0} {$band <= $count} {incr band} {
         set track_y($band,lower,$net) [expr {$y + $band_margin + ($k + 0.5) * $track_pitch}]
         incr k
     }
-    # an empty slot between the stubs from below and the gates from above
-    if {[llength $lower($band)] && [llength $upper($band)]} {incr k}
+    # a ground track between the stubs from below and the gates from above keeps
+    # clock edges off the summing nodes, which sit among the stubs
+    if {[llength $lower($band)] && [llength $upper($band)]} {
+        set track_y($band,shield,vss) [expr {$y + $band_margin + ($k + 0.5) * $track_pitch}]
+        incr k
+    }
     foreach net $upper($band) {
         set track_y($band,upper,$net) [expr {$y + $band_margin + ($k + 0.5) * $track_pitch}]
         incr k
@@ -623,6 +627,14 @@ for {set index 0} {$index < $count} {incr index} {
             metal4 {via3 $x $ty; via2 $x $ty}
             metal5 {via4 $x $ty; via3 $x $ty; via2 $x $ty}
         }
+    }
+}
+
+foreach key [array names track_y *,shield,vss] {
+    set band [lindex [split $key ,] 0]
+    set track_x($key) {}
+    foreach other [array names track_x $band,*] {
+        lappend track_x($key) {*}$track_x($other)
     }
 }
 
