@@ -127,8 +127,11 @@ set ports {vdd vss inp inn refp refn vcm ib en p1 p1b p1e p1i p1ib p1sp p1spb p1
 # spines nearest the cells, for the nets that load the amplifier; a dash leaves a
 # slot empty. The two sides, and the top plates from the bottom plates, are kept
 # apart on spines and tracks, because coupling there changes the Cs1/Ci1 ratio.
-set near_nets {sump outp - top_p - - bottom_p vss bottom_n - - top_n - outn sumn fold_p fold_n}
-set track_order {sump outp - top_p - - * bottom_p vss bottom_n - - top_n - outn sumn}
+# The common-mode feedback nets are spaced the same way, because coupling among
+# them slowed settling at ss_cold.
+set near_nets {sump outp - top_p - - bottom_p vss bottom_n - - top_n - outn sumn fold_p fold_n
+    - cmsense - csp_out - csn_out - csp_ctl - csn_ctl - cmgate -}
+set track_order {sump outp - top_p - - cmsense - csp_out - csn_out - csp_ctl - csn_ctl - cmgate - - * bottom_p vss bottom_n - - top_n - outn sumn}
 
 # routing pitches (um)
 set track_pitch 0.5
@@ -490,10 +493,15 @@ proc order_tracks {nets} {
             lappend result $entry
         }
     }
-    # empty slots only between tracks
+    # empty slots only between tracks, at most two in a row
     while {[lindex $result 0] eq "-"} {set result [lrange $result 1 end]}
     while {[lindex $result end] eq "-"} {set result [lrange $result 0 end-1]}
-    return $result
+    set packed {}
+    foreach entry $result {
+        if {$entry eq "-" && [lrange $packed end-1 end] eq {- -}} continue
+        lappend packed $entry
+    }
+    return $packed
 }
 for {set band 0} {$band <= $count} {incr band} {
     set lower($band) [order_tracks $lower($band)]
