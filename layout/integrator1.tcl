@@ -18,6 +18,7 @@ set devices {
     Mdhpp plvt  16  0.35  2  1  bottom_p  p2pb  refp
     Mdlpp plvt  16  0.35  2  1  bottom_p  p2nb  refn
     Mrspp plvt   8  0.35  2  1  sump  rstb  outp
+    Mtspp plvt  40  0.35  4  1  top_p  p2b  sump
     Mtvn  nlvt  20  0.35  2  1  top_n  p1e  vcm
     Mtsn  nlvt  40  0.35  4  1  top_n  p2  sumn
     Minnn nlvt   8  0.35  2  1  bottom_n  p1i  inn
@@ -32,6 +33,7 @@ set devices {
     Mdhnp plvt  16  0.35  2  1  bottom_n  p2pb  refn
     Mdlnp plvt  16  0.35  2  1  bottom_n  p2nb  refp
     Mrsnp plvt   8  0.35  2  1  sumn  rstb  outn
+    Mtsnp plvt  40  0.35  4  1  top_n  p2b  sumn
 
     M1    nlvt  40  2     4  2  fold_n  sumn  tail
     M2    nlvt  40  2     4  2  fold_p  sump  tail
@@ -66,21 +68,21 @@ set devices {
     M31   nfet  0.42  0.15  1  1  cmgate  en_b  vss
     M32   pfet  0.42  0.15  1  1  vbp  en  vdd
     M33   pfet  0.42  0.15  1  1  vbpc  en  vdd
-    M34   nlvt  0.42  0.35  1  1  cmsense  en_b  vcm
-    M35   nlvt  0.42  0.35  1  1  outp  en_b  vcm
-    M36   nlvt  0.42  0.35  1  1  outn  en_b  vcm
-    M37   nfet  0.42  0.15  1  1  cmgate  cmfb_on  cmsense
+    M34   nlvt  0.42  0.35  1  1  cmsense  rst  vbn
+    M35   nlvt  4     0.35  1  1  outp  rst  vcm
+    M36   nlvt  4     0.35  1  1  outn  rst  vcm
+    M37   nlvt  2     0.35  1  1  cmgate  cmfb_on  cmsense
     M38   nlvt  0.42  0.35  1  1  csp_out  p1  vcm
     M39   nlvt  0.42  0.35  1  1  csn_out  p1  vcm
-    M40   nfet  0.42  0.15  1  1  csp_ctl  p1  vbn
-    M41   nfet  0.42  0.15  1  1  csn_ctl  p1  vbn
+    M40   nlvt  0.42  0.35  1  1  csp_ctl  p1  vbn
+    M41   nlvt  0.42  0.35  1  1  csn_ctl  p1  vbn
     M42   nlvt  0.42  0.35  1  1  csp_out  p2  outp
     M43   plvt  0.42  0.35  1  1  csp_out  p2b  outp
     M44   nlvt  0.42  0.35  1  1  csn_out  p2  outn
     M45   plvt  0.42  0.35  1  1  csn_out  p2b  outn
-    M46   nfet  0.42  0.15  1  1  csp_ctl  p2  cmsense
-    M47   nfet  0.42  0.15  1  1  csn_ctl  p2  cmsense
-    M48   nfet  0.42  0.15  1  1  cmsense  p2b  cmsense
+    M46   nlvt  0.42  0.35  1  1  csp_ctl  p2  cmsense
+    M47   nlvt  0.42  0.35  1  1  csn_ctl  p2  cmsense
+    M48   nlvt  0.42  0.35  1  1  cmsense  p2b  cmsense
     Minvn nfet  0.65  0.15  1  1  en_b  en  vss
     Minvp phvt  1     0.15  1  1  en_b  en  vdd
 }
@@ -111,8 +113,8 @@ set array_nets {
 set rows {
     array
     {Mtvp Mtsp Minpn Mshpn Mslpn Mdhpn Mdlpn Mrspn | Mrsnn Mdlnn Mdhnn Mslnn Mshnn Minnn Mtsn Mtvn |
-        M21 M27 M28 M29 M30 M31 M37 M40 M41 M46 M47 M48 Minvn | M34 M35 M36 M38 M39 M42 M44}
-    {Minpp Mshpp Mslpp Mdhpp Mdlpp Mrspp | Mrsnp Mdlnp Mdhnp Mslnp Mshnp Minnp |
+        M21 M27 M28 M29 M30 M31 Minvn | M34 M35 M36 M37 M38 M39 M40 M41 M42 M44 M46 M47 M48}
+    {Mtspp Minpp Mshpp Mslpp Mdhpp Mdlpp Mrspp | Mrsnp Mdlnp Mdhnp Mslnp Mshnp Minnp Mtsnp |
         M7 M8 M16 M23 M26 M32 M33 | M18 Minvp | M43 M45}
     {M4 M17 M19 M3 | M1 M2 M2 M1 | M24 M25 | M9 | M11 M12 M13 M14 M14 M13 M12 M11 | M10}
     {M15 M20 M22 M5 M6 M6 M5 M5 M6 M6 M5 M5 M6 M6 M5 M5 M6 M6 M5}
@@ -125,8 +127,11 @@ set ports {vdd vss inp inn refp refn vcm ib en p1 p1b p1e p1i p1ib p1sp p1spb p1
 # spines nearest the cells, for the nets that load the amplifier; a dash leaves a
 # slot empty. The two sides, and the top plates from the bottom plates, are kept
 # apart on spines and tracks, because coupling there changes the Cs1/Ci1 ratio.
-set near_nets {sump outp - top_p - - bottom_p vss bottom_n - - top_n - outn sumn fold_p fold_n}
-set track_order {sump outp - top_p - - * bottom_p vss bottom_n - - top_n - outn sumn}
+# The common-mode feedback nets are spaced the same way, because coupling among
+# them slowed settling at ss_cold.
+set near_nets {sump outp - top_p - - bottom_p vss bottom_n - - top_n - outn sumn fold_p fold_n
+    - cmsense - csp_out - csn_out - csp_ctl - csn_ctl - cmgate -}
+set track_order {sump outp - top_p - - cmsense - csp_out - csn_out - csp_ctl - csn_ctl - cmgate - - * bottom_p vss bottom_n - - top_n - outn sumn}
 
 # routing pitches (um)
 set track_pitch 0.5
@@ -453,7 +458,7 @@ foreach name [array names device] {
 # in the band above or below; a net on more than one track, and every port, has a
 # spine on third metal left of the rows that joins its tracks.
 # Band i lies below row i; its lower tracks take row i-1's upward stubs and its
-# upper tracks row i's downward stubs.
+# upper tracks row i's downward stubs, with a ground track between the two groups.
 
 for {set band 0} {$band <= $count} {incr band} {
     set lower($band) {}
@@ -488,10 +493,15 @@ proc order_tracks {nets} {
             lappend result $entry
         }
     }
-    # empty slots only between tracks
+    # empty slots only between tracks, at most two in a row
     while {[lindex $result 0] eq "-"} {set result [lrange $result 1 end]}
     while {[lindex $result end] eq "-"} {set result [lrange $result 0 end-1]}
-    return $result
+    set packed {}
+    foreach entry $result {
+        if {$entry eq "-" && [lrange $packed end-1 end] eq {- -}} continue
+        lappend packed $entry
+    }
+    return $packed
 }
 for {set band 0} {$band <= $count} {incr band} {
     set lower($band) [order_tracks $lower($band)]
@@ -514,8 +524,12 @@ for {set band 0} {$band <= $count} {incr band} {
         set track_y($band,lower,$net) [expr {$y + $band_margin + ($k + 0.5) * $track_pitch}]
         incr k
     }
-    # an empty slot between the stubs from below and the gates from above
-    if {[llength $lower($band)] && [llength $upper($band)]} {incr k}
+    # the ground track keeps gate edges off the summing nodes: without it p1e, p2
+    # and p2b reached sumn through 3 to 4 fF each and offset the integrator step
+    if {[llength $lower($band)] && [llength $upper($band)]} {
+        set track_y($band,shield,vss) [expr {$y + $band_margin + ($k + 0.5) * $track_pitch}]
+        incr k
+    }
     foreach net $upper($band) {
         set track_y($band,upper,$net) [expr {$y + $band_margin + ($k + 0.5) * $track_pitch}]
         incr k
@@ -621,6 +635,14 @@ for {set index 0} {$index < $count} {incr index} {
             metal4 {via3 $x $ty; via2 $x $ty}
             metal5 {via4 $x $ty; via3 $x $ty; via2 $x $ty}
         }
+    }
+}
+
+foreach key [array names track_y *,shield,vss] {
+    set band [lindex [split $key ,] 0]
+    set track_x($key) {}
+    foreach other [array names track_x $band,*] {
+        lappend track_x($key) {*}$track_x($other)
     }
 }
 
