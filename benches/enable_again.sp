@@ -37,14 +37,14 @@ xdut vdd 0 inp inn refp refn vcm clk en fast test stim bitout sd2_modulator
 
 .control
 save v(en) v(clk) v(vcm) v(xdut.rst) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-+ v(xdut.xint1.xamp.cmsense) v(xdut.xint2.xamp.cmsense) v(xdut.xint1.xamp.vbn) v(xdut.xint2.xamp.vbn)
-+ v(xdut.xint1.xamp.csp_ctl) v(xdut.xint1.xamp.csp_out) v(xdut.xint2.xamp.csp_ctl) v(xdut.xint2.xamp.csp_out)
++ v(xdut.xint2.xamp.cmsense) v(xdut.xint2.xamp.vbn)
++ v(xdut.xint2.xamp.csp_ctl) v(xdut.xint2.xamp.csp_out)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata enable_again.dat v(en) v(xdut.rst) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-+ v(xdut.xint1.xamp.cmsense) v(xdut.xint2.xamp.cmsense) v(xdut.xint1.xamp.vbn) v(xdut.xint2.xamp.vbn) v(vcm)
-+ v(xdut.xint1.xamp.csp_ctl) v(xdut.xint1.xamp.csp_out) v(xdut.xint2.xamp.csp_ctl) v(xdut.xint2.xamp.csp_out)
++ v(xdut.xint2.xamp.cmsense) v(xdut.xint2.xamp.vbn) v(vcm)
++ v(xdut.xint2.xamp.csp_ctl) v(xdut.xint2.xamp.csp_out)
 
 * judged as in enable_start, from the first phase 2 after the second release
 let half = 0.9

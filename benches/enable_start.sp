@@ -23,12 +23,12 @@ xdut vdd 0 inp inn refp refn vcm clk en fast test stim bitout sd2_modulator
 
 .control
 save v(en) v(clk) v(vcm) v(xdut.rst) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-+ v(xdut.xint1.xamp.cmsense) v(xdut.xint2.xamp.cmsense) v(xdut.xint1.xamp.vbn) v(xdut.xint2.xamp.vbn)
++ v(xdut.xint2.xamp.cmsense) v(xdut.xint2.xamp.vbn)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata enable_start.dat v(en) v(xdut.rst) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-+ v(xdut.xint1.xamp.cmsense) v(xdut.xint2.xamp.cmsense) v(xdut.xint1.xamp.vbn) v(xdut.xint2.xamp.vbn) v(vcm)
++ v(xdut.xint2.xamp.cmsense) v(xdut.xint2.xamp.vbn) v(vcm)
 
 * judged from the first phase 2 after the integrators are released, on the settled value at the
 * end of every phase (3 ns before each clk edge); the peak over the whole waveform, which holds

@@ -35,8 +35,8 @@ cwire2_b ib2_b 0 0.2p
 .control
 run
 
-* half the 20 uA of ib1
-let threshold = 10u
+* half the 40 uA of ib1
+let threshold = 20u
 let t = time
 let vhalf = 0.5 * vecmax(v(en_a))
 let v90 = 0.9 * vecmax(v(vdd_b))
