@@ -8,9 +8,10 @@ a quarter of every bias current). A test pin lets the first integrator take a on
 stimulus in place of the analog input, so the converter can be tested from digital signals
 alone.
 
-Every figure below is from a transistor-level simulation of the schematic in ngspice with
-the kit's models and estimated wire loads, and names the run that made it. No layout is
-drawn yet, so no figure is from an extracted netlist.
+Every figure below is from a transistor-level simulation in ngspice with the kit's models,
+and names the run that made it. The first integrator is drawn, and every bench simulates it
+from its Magic extraction (capacitance only); the other cells are simulated from their
+schematics, the second integrator with estimated wire loads.
 
 Operation
 ---------
@@ -37,8 +38,14 @@ bitout on the falling edge of clk. A stimulus bit launched on a clk rise appears
 captured two cycles later.
 
 Enable low stops the clock phases, shorts both integrating capacitors, resets the SR latch
-(bitout low) and the common-mode feedback, and turns every bias current off. Mode may change
-only while enable is low.
+(bitout low) and turns every bias current off, so nothing is held through power-down. After
+enable rises, the clock generator keeps both integrators shorted for 8 clk cycles while the
+OTAs hold their outputs at vcm and their common-mode sense node at the selected mode's
+reference. The OTAs' own cascode and sink biases need 1.2 to 2.2 us after enable in fast
+mode, which the count covers in either mode. The integrators are released at a phase-2
+boundary, so the first phase 2 starts from vcm and the first valid bit follows about 3.1 us
+after enable in fast mode. Mode may change only while enable is low. Wake-up is specified
+for DC inputs within plus or minus 0.7 V (0.875 of full scale).
 
 Pins
 ----
@@ -87,18 +94,21 @@ Blocks
      - Contents
    * - bias
      - beta multiplier (5 uA core, res_high_po), start-up, enable switches, output mirrors of
-       20 uA and 10 uA with three of four fingers switched off in slow mode
+       40 uA (ib1) and 10 uA (ib2) with three of four fingers switched off in slow mode
    * - ota
      - folded cascode with an nfet_01v8_lvt input pair (80 um^2 each), switched-capacitor
-       common-mode feedback, 3.5 times its reference current from the supply
+       common-mode feedback with lvt switches, precharge switches that hold the outputs at
+       vcm and the sense node at vbn until release, 3.5 times its reference current from
+       the supply
    * - comparator
      - StrongARM with a NAND SR latch, buffered outputs
    * - clockgen
-     - non-overlapping phases from kit cells, enable gating, decoding of the input, stimulus
-       and feedback switches
+     - non-overlapping phases from two cross-coupled NOR gates with transistor delay stages,
+       drivers as single transistors with fingers, the 8-cycle precharge count (16 o21a_1
+       set stages), decoding of the input, stimulus and feedback switches
    * - switches1, switches2
-     - transmission-gate switches on the input, reference and v1 paths, single lvt NMOS on
-       vcm nodes, cap_mim_m3_1 arrays
+     - transmission-gate switches on the input, reference, v1 and phase-2 top-plate paths,
+       single lvt NMOS on vcm nodes, cap_mim_m3_1 arrays
 
 Results
 -------
@@ -158,15 +168,17 @@ d_cosim) took 9 min 35 s at tt on one core of an otherwise idle machine.
 Simulation notes
 ----------------
 
-The system benches (wake_fast, convert_slow, stimulus_tt, powerdown) run with ngspice's
-default relative tolerance and a truncation-error tolerance of 20, so that breakpoints and
-convergence set the time steps. Against a run at reltol = 1e-4, a 20 us run of the modulator
-at tt produced the same bits for the first 21 cycles after start-up and kept v1 within 0.2 mV
-at every sampling instant. The block benches keep reltol = 1e-4.
+The whole-modulator benches (wake_fast, convert_slow, stimulus_tt, powerdown, enable_start)
+run at ngspice's default relative tolerance with a truncation-error tolerance of 3. At 7 and
+above, trapezoidal steps across the clock edges left up to about 0.1 pC of false charge on
+the first integrator's summing nodes in some cycles, which showed as DC errors of up to
+1.2 % FSR at the hot corners and as a spread of the mismatch samples several times what the
+devices explain. At trtol 3 every step of the first integrator agreed with a run at trtol 1
+within 0.2 mV. The block benches keep reltol = 1e-4.
 
 An XSPICE instance anywhere in a deck (d_cosim and its bridges in stimulus_tt) makes ngspice
 take the truncation-error tolerance from xtrtol instead of trtol, and its default cut every
-clock edge into steps of 20 to 30 ps. stimulus_tt therefore sets xtrtol = 20 beside trtol.
+clock edge into steps of 20 to 30 ps. stimulus_tt therefore sets xtrtol beside trtol.
 Before that, its first 5 us took 7165 accepted and 3360 rejected time points through d_cosim
 against 865 and 58 with a plain stimulus source, and the whole run did not finish in 60
 minutes.
@@ -193,5 +205,15 @@ table of the run named under it.
 Area
 ----
 
-The cells are not drawn yet. The plan's estimate is 0.06 mm^2 for the analog core, of which
-the first integrator's 72 capacitor units of 250 fF take about 0.02 mm^2 with dummies.
+The first integrator (OTA1, switches1 and the 72 capacitor units with their ring of 38
+dummies) is drawn by layout/integrator1.tcl in 222.8 um by 300.3 um (0.067 mm^2). Cs1 and
+Ci1 of both sides share one common-centroid array of eight rows and nine columns, with Cs1 in
+the centre column; the input pair is placed as M1 M2 M2 M1, and the folding sources and
+output sinks are interdigitated. Every transistor unit has its own guard ring. The layout
+passes the kit's KLayout DRC deck and Magic's full rules, and matches its schematic in LVS
+(signoff run of signoff/integrator1.toml). The other cells are not drawn yet.
+
+.. figure:: plots/integrator1_layout.png
+
+   The first integrator as drawn by layout/integrator1.tcl: transistor rows at the top, the
+   capacitor array below. Made by layout/plot_layout.py from the GDS of ``make layout``.

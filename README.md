@@ -61,11 +61,15 @@ make test       # Python tests, signoff run on every configuration in signoff/, 
 ```
 
 `make main` runs the whole modulator at tt once for each system bench and prints one table of
-the rows at tt. `make peaks` runs test mode at ss_cold and prints the integrators' peaks, and
-`make plots` draws the datasheet's plots; both run outside CI.
+the rows at tt, each with the bench that printed it. `make layout` draws the first integrator
+in Magic (build/layout/integrator1.gds, never committed); `make` runs it too. Outside CI,
+`make peaks` runs test mode at ss_cold and prints the integrators' peaks, `make crossings`
+runs each block's shortest bench at corners that cross the locked ones, `make mismatch` runs
+the 8 mismatch samples at the extreme corners and in slow mode, and `make plots` draws the
+datasheet's plots.
 
 The project needs `signoff`, the sign-off command of this machine, together with xschem,
-ngspice 45, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy,
+ngspice 45, Verilator, Icarus Verilog, Magic, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy,
 Matplotlib and pytest. `.ci/run` installs the Python packages and the Debian packages it uses. The last line
 of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the open list in signoff/pending, which `make test` prints.
