@@ -114,7 +114,7 @@ Results
 -------
 
 The rows of the specification at the four corners (tt; ss_cold 1.62 V -40 C; ss_hot
-1.62 V 85 C; ff_hot 1.98 V 85 C) are in the README, from one signoff run of this version.
+1.62 V 85 C; ff_hot 1.98 V 85 C) are in the README, from one ``.ci/run`` of this version.
 Figures that no row holds:
 
 .. list-table::
@@ -124,46 +124,78 @@ Figures that no row holds:
      - Value
      - Run
    * - supply power, fast mode
-     - 218.9 uW tt, 134.6 uW ss_cold, 193.8 uW ss_hot, 334.0 uW ff_hot
-     - wake_fast, 0.3 V in
+     - 345.5 uW tt, 212.0 uW ss_cold, 305.6 uW ss_hot, 529.0 uW ff_hot
+     - wake_fast, 0.3 V in, in ``.ci/run``
    * - supply power, slow mode
-     - 69.4 uW tt, 42.7 uW ss_cold, 62.1 uW ss_hot, 108.1 uW ff_hot
-     - convert_slow, -0.25 V in
-   * - power-down current
-     - 0.027 uA at ff_hot
-     - powerdown
-   * - bias outputs ib1, ib2 (fast mode)
-     - 20.1 and 10.1 uA tt, 14.0 and 7.0 uA ss_cold, 27.5 and 13.8 uA ff_hot
-     - startup
-   * - second integrator step with v1 = 0
-     - -66.64 mV (y = 1), +66.67 mV (y = 0), against a2 b vref = 66.67 mV
-     - integrator2_step at tt
-   * - worst transmission-gate on-resistance, 0.5 to 1.3 V
-     - 512 ohm tt, 1338 ohm ss_cold, 836 ohm ss_hot, 377 ohm ff_hot
+     - 101.5 uW tt, 61.9 uW ss_cold, 89.8 uW ss_hot, 158.5 uW ff_hot
+     - convert_slow, -0.25 V in, in ``.ci/run``
+   * - power-down current (stretch row, missed)
+     - 1.475 uA at ff_hot
+     - powerdown, in ``.ci/run``
+   * - bias outputs ib1 and ib2, fast mode
+     - 40.1 and 10.1 uA tt, 27.9 and 7.0 uA ss_cold, 39.8 and 10.0 uA ss_hot, 55.0 and
+       13.8 uA ff_hot; a quarter of each in slow mode
+     - startup, in ``.ci/run``
+   * - wake-up error over the 8 mismatch samples at tt, signed
+     - -1.66 to +1.17 mV, sigma 0.94 mV
+     - wakeup_mismatch, in ``.ci/run``
+   * - on-resistance of the phase-2 top-plate transmission gates, 0.9 to 1.2 V
+     - first integrator 192 ohm tt, 446 ohm ss_cold, 114 ohm ff_hot; second integrator
+       383, 889 and 229 ohm
+     - switch_ron
+   * - worst input transmission-gate on-resistance, 0.5 to 1.3 V
+     - 1338 ohm ss_cold
      - switch_ron
    * - comparator resolution time, 1 mV input
      - 0.83 ns tt, 1.34 ns ss_cold, 1.16 ns ss_hot, 0.68 ns ff_hot
-     - comparator
-   * - comparator offset over 8 mismatch samples at tt
-     - -5.1 to +2.9 mV, sigma 3.4 mV
-     - comparator with 8 samples
-   * - non-overlap of the clock phases (clk rise, clk fall)
-     - 2.3 and 3.1 ns tt, 3.9 and 5.1 ns ss_cold, 1.8 and 2.4 ns ff_hot
-     - a transient of clockgen loaded by both switch networks, outside signoff
-   * - test mode at -6 dBFS: settled integrator peaks, largest single-output excursion
-       from vcm, stimulus tracking
-     - tt: 0.82 vref (v1), 0.41 vref (v2), 0.69 and 0.24 V, 0.26 % FSR; ss_cold: 0.62 vref
-       (v1), 0.72 vref (v2), 0.64 and 0.38 V, 1.42 % FSR
-     - stimulus_tt at tt (``make main``) and at ss_cold (``make peaks``), each with
-       ``nanotest.bitstream peaks`` on its table
-   * - OTA1 input-referred noise, 10 Hz to 10 kHz
-     - about 1.2e-10 V^2 (estimate from .noise at tt)
-     - .noise of the OTA in its phase-2 network, outside signoff
+     - comparator (circuit unchanged since that run)
+   * - gaps between the clock phases (p2p off to p1e on at clk rise, p1 off to p2 on at
+       clk fall)
+     - 2.9 and 3.7 ns tt, 4.7 and 6.0 ns ss_cold, 4.3 and 5.4 ns ss_hot, 2.2 and 2.8 ns
+       ff_hot; the feedback switches open 1.0 ns after p2 at tt and 0.56 ns at ff_hot
+     - clockgen_timing
+   * - release of the integrators after en, fast mode
+     - 2.93 us (the eighth cycle) at tt and ss_hot
+     - enable_start
 
-Wall time: one wake_fast run (111 us of the modulator) takes 7 to 12 minutes and a
-convert_slow run 6 to 12 minutes on one core, against the plan's estimate of two minutes.
-The stimulus_tt run (412 us of the modulator in test mode with the stimulus logic through
-d_cosim) took 9 min 35 s at tt on one core of an otherwise idle machine.
+The corners that cross the locked ones were run once with ``make crossings``, on the
+schematic of the first integrator (before its layout key was set). Every block works at each
+of them and every figure meets the limit that the same row has at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing corner
+     - settle / test / peak (ns)
+     - bias_startup (us), ib1 fast (uA)
+     - comparator resolve (ns), offset (mV)
+     - worst input switch (ohm)
+   * - ss, 1.62 V, -40 C, typical passives
+     - 73.0 / 92.0 / 82.3
+     - 0.101, 32.0
+     - 1.34, 0.009
+     - 1338
+   * - ff, 1.62 V, 85 C, low passives
+     - 45.3 / 56.1 / 50.1
+     - 0.079, 52.6
+     - 0.80, 0.007
+     - 558
+   * - ss, 1.62 V, -40 C, low passives
+     - 58.4 / 71.9 / 64.8
+     - 0.101, 37.9
+     - 1.34, 0.009
+     - 1338
+   * - ff, 1.98 V, 85 C, high passives
+     - 66.7 / 85.7 / 75.4
+     - 0.049, 40.8
+     - 0.68, -0.036
+     - 377
+
+ota_ac at the crossing corners and ``make mismatch`` (the 8 samples at ss_cold, ss_hot and
+ff_hot in fast mode and at tt and ss_hot in slow mode) were started once and stopped before
+they finished, so neither has figures here.
+
+Wall time of this version's ``.ci/run``: WALLTIME.
 
 Simulation notes
 ----------------
@@ -187,8 +219,9 @@ ngspice's devices make no noise in a transient, so no figure here includes therm
 noise. The OTA's input-referred noise from a .noise run at tt is an estimate for the model
 (OTA1 about 1.2e-10 V^2 from 10 Hz to 10 kHz).
 
-The plot below was made by nanotest/plots.py, the generator behind ``make plots``, from the
-table of the run named under it.
+The two plots below were made by nanotest/plots.py, the generator behind ``make plots``,
+from the tables of the runs named under them, on the first-cut circuit (schematic, kit delay
+chains, ib1 at 20 uA, system runs at trtol 20); they were not redrawn for this version.
 
 .. figure:: plots/wake_fast_tt.png
 

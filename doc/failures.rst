@@ -61,8 +61,8 @@ With the stimulus logic driven through d_cosim, stimulus_tt did not finish in 60
 while the same deck with a plain pulse source for stim ran at the speed of the other system
 benches. ngspice takes the truncation-error tolerance from xtrtol, not trtol, as soon as a
 deck holds an XSPICE instance, and that default cut every clock edge into steps of 20 to
-30 ps. A hysteresis band on the input bridge changed nothing. The deck now sets xtrtol = 20
-beside trtol = 20, and the run takes 9 min 35 s at tt.
+30 ps. A hysteresis band on the input bridge changed nothing. The deck then set xtrtol = 20
+beside trtol = 20, and the run took 9 min 35 s at tt; both are 3 now (see below).
 
 Hot-corner errors and offset spread that came from the solver
 -------------------------------------------------------------

@@ -27,31 +27,41 @@ cycles later.
 
 ## Results
 
-Every figure is from ngspice on the schematic (kit models, estimated wire loads); nothing is
-drawn or extracted yet. track_stimulus comes from `signoff sim signoff/nanotest.toml stimulus_tt
---corner tt` of this version (9 min 35 s of wall time on one core). The other figures come from one
-`signoff run signoff/nanotest.toml` in a fresh clone of commit f5487aa, whose cells and benches
-are the same as here, apart from the stimulus_tt deck. Rows marked open stand in signoff/pending.
+The first integrator is drawn in Magic and every bench simulates it from its extraction
+(capacitance only); the other cells are simulated from their schematics. The figures come
+from one `.ci/run` in a fresh clone of this version (its `signoff run` of both
+configurations): the settle rows of signoff/integrator1.toml and of signoff/nanotest.toml
+gave the same figures. Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| settle (ns) | 150 max | 100.2 | 290.3 | 129.9 | 71.3 | open: missed at ss_cold |
-| ota_gain (dB), worst OTA | 60 min | 71.8 | 71.8 | 71.3 | 71.2 | met |
-| ota_phase_margin (deg), worst case | 60 min | 69.2 | 68.8 | 70.4 | 69.7 | met |
-| cmfb_phase_margin (deg), worst case | 45 min | 84.3 | 81.3 | 84.1 | 84.4 | met |
-| bias_startup (us) | 5 max | 0.057 | 0.086 | 0.102 | 0.041 | met |
-| wakeup (% FSR), 0.3 V in | 1 max | 0.092 | 0.079 | 0.110 | 0.641 | met |
-| wakeup_mismatch (% FSR), worst of 8 samples at tt | 1 max | 0.848 | | | | met |
-| power_fast (uW) | 500 max | 218.9 | | | | met |
-| convert_slow (% FSR), -0.25 V in | 1 max | 0.244 | 0.146 | 1.154 | 0.006 | open: missed at ss_hot |
-| power_slow (uW) | 160 max | 69.4 | | | | met |
-| track_stimulus (% FSR) | 1 max | 0.262 | | | | met |
-| powerdown_current (uA), stretch | 1 max | | | | 0.027 | met |
+| settle (ns), extracted | 150 max | 69.7 | 112.0 | 92.8 | 52.5 | met |
+| settle_test (ns), extracted, project row | 150 max | 88.0 | 136.7 | 111.8 | 63.9 | met |
+| settle_peak (ns), extracted, project row | 150 max | 78.4 | 123.5 | 102.0 | 58.1 | met |
+| ota_gain (dB), worst OTA and mode | 60 min | 71.6 | 71.6 | 70.1 | 71.1 | met |
+| ota_phase_margin (deg), worst case | 60 min | 67.7 | 67.1 | 68.8 | 68.0 | met |
+| cmfb_phase_margin (deg), worst case | 45 min | 83.2 | 82.8 | 82.6 | 83.5 | met |
+| bias_startup (us) | 5 max | 0.073 | 0.106 | 0.127 | 0.052 | met |
+| wakeup (% FSR), 0.3 V in | 1 max | 0.006 | 0.006 | 0.024 | 0.000 | met |
+| wakeup_mismatch (% FSR), worst of 8 samples at tt | 1 max | 0.104 | | | | met |
+| wakeup_low (% FSR), -0.7 V in, project row | 1 max | 0.073 | 0.018 | 0.055 | 0.067 | met |
+| wakeup_high (% FSR), +0.7 V in, project row | 1 max | 0.037 | 0.043 | 0.024 | 0.031 | met |
+| enable_cm1 (mV), project row | 50 max | 9.4 | 4.1 | 9.2 | 16.4 | met |
+| enable_cm2 (mV), project row | 50 max | 6.6 | 1.0 | 3.8 | 10.4 | met |
+| power_fast (uW) | 500 max | 345.5 | | | | met |
+| convert_slow (% FSR), -0.25 V in | 1 max | 0.262 | 0.061 | 0.006 | 1.068 | open: missed at ff_hot |
+| power_slow (uW) | 160 max | 101.5 | | | | met |
+| track_stimulus (% FSR) | 1 max | TRACK | | | | STATUS |
+| powerdown_current (uA), stretch | 1 max | | | | 1.475 | stretch missed |
 | sndr_fast, sndr_slow, selftest_error, agreement | | | | | | open: model not built |
 | logic_bench, logic_reset, flow rows | | | | | | open: self-test logic not built |
 
-Power at the other corners, for information: 134.6 uW (ss_cold), 193.8 uW (ss_hot) and
-334.0 uW (ff_hot) in fast mode; 42.7, 62.1 and 108.1 uW in slow mode.
+The 8 mismatch samples of wakeup_mismatch read signed errors of -1.66 to +1.17 mV (sigma
+0.94 mV). integrator1 passes the kit's DRC decks and LVS, and its layout fault (one Ci1 unit
+left off the p side) is caught by LVS. Power at the other corners, for information: 212.0 uW
+(ss_cold), 305.6 uW (ss_hot) and 529.0 uW (ff_hot) in fast mode; 61.9, 89.8 and 158.5 uW in
+slow mode. The power-down stretch figure rose from 0.027 uA to 1.475 uA at ff_hot with this
+version, and the cause is not found yet.
 
 ## Commands
 
