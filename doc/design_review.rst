@@ -161,7 +161,9 @@ part that carries the test is not built yet and the item stands in the open list
        (design failures, "Hot-corner errors and offset spread that came from the solver").
        At trtol 3 the first integrator alone drifts by an input-referred offset of -2.5 to
        +2.7 mV over the 8 samples at tt (sigma 1.6 mV), which matches its devices.
-     - wakeup_mismatch at tt in CI; ``make mismatch`` for the other corners and slow mode.
+     - wakeup_mismatch at tt in CI: signed errors of -1.66 to +1.17 mV over the 8 samples
+       (sigma 0.94 mV). ``make mismatch`` for the other corners and slow mode has not
+       finished a run yet.
    * - D4
      - ota_ac biases the OTAs from ideal 20 and 10 uA sources at every corner, never runs
        slow mode, and forces the CMFB's inner node from a bench source.
@@ -181,9 +183,10 @@ part that carries the test is not built yet and the item stands in the open list
        and 3 every step lay within 0.2 mV of its ideal value. The system runs now use
        trtol 3 from one include (design failures, "Hot-corner errors and offset spread
        that came from the solver"). No leakage path was found.
-     - wakeup, convert_slow, wakeup_low and wakeup_high at every corner in CI. At trtol 3
-       convert_slow at ss_hot reads 0.006 % FSR and wake_fast at ff_hot 0.024 % (0.031 %
-       at trtol 1).
+     - wakeup, convert_slow, wakeup_low and wakeup_high at every corner in CI: all met at
+       trtol 3 except convert_slow at ff_hot, which reads 1.068 % FSR (-17.1 mV) on this
+       version and stands open; a leak into the first integrator that grows with
+       temperature and with the slow mode's longer phases is the suspect there.
    * - D6
      - At enable both OTA outputs leave vcm for about 1.2 us, and with 0.9 FS at the input
        v2 sits at the rails for 30 us, so a wake-up window at 10 us reads wrong.
