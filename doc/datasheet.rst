@@ -195,7 +195,10 @@ ota_ac at the crossing corners and ``make mismatch`` (the 8 samples at ss_cold, 
 ff_hot in fast mode and at tt and ss_hot in slow mode) were started once and stopped before
 they finished, so neither has figures here.
 
-Wall time of this version's ``.ci/run``: WALLTIME.
+Wall time of the ``.ci/run`` of commit 4000d4e on 8 cores: 49 min (2957 s), with 247
+CPU-minutes, over the 200 CPU-minutes that a 2-core machine would need to finish within two
+hours. The longest bench is stimulus_tt at tt, 26.5 min; a wake_fast run takes about 7 min
+and a convert_slow run about 11 min at trtol 3.
 
 Simulation notes
 ----------------

@@ -29,8 +29,9 @@ cycles later.
 
 The first integrator is drawn in Magic and every bench simulates it from its extraction
 (capacitance only); the other cells are simulated from their schematics. The figures come
-from one `.ci/run` in a fresh clone of this version (its `signoff run` of both
-configurations): the settle rows of signoff/integrator1.toml and of signoff/nanotest.toml
+from one `.ci/run` in a fresh clone of commit 4000d4e, whose circuits and benches are those
+of this version (49 min of wall time and 247 CPU-minutes on 8 cores, SIGNOFF PASS for
+integrator1 and SIGNOFF OPEN for nanotest): the settle rows of signoff/integrator1.toml and of signoff/nanotest.toml
 gave the same figures. Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
@@ -51,7 +52,7 @@ gave the same figures. Rows marked open stand in signoff/pending.
 | power_fast (uW) | 500 max | 345.5 | | | | met |
 | convert_slow (% FSR), -0.25 V in | 1 max | 0.262 | 0.061 | 0.006 | 1.068 | open: missed at ff_hot |
 | power_slow (uW) | 160 max | 101.5 | | | | met |
-| track_stimulus (% FSR) | 1 max | TRACK | | | | STATUS |
+| track_stimulus (% FSR) | 1 max | 0.049 | | | | met |
 | powerdown_current (uA), stretch | 1 max | | | | 1.475 | stretch missed |
 | sndr_fast, sndr_slow, selftest_error, agreement | | | | | | open: model not built |
 | logic_bench, logic_reset, flow rows | | | | | | open: self-test logic not built |
