@@ -105,3 +105,22 @@ chain of 16 static o21a_1 set stages, clocked alternately by p2 and p1e, which r
 integrators at the eighth p1e rise after en. At trtol 20 that chain also set a stage one
 phase early now and then, when a time step spanned the gap between p2 and p1e; at trtol 3
 it released at the eighth cycle (2.93 us) in enable_start at tt.
+
+Comparator output latch flipped by the solver in phase 2
+--------------------------------------------------------
+
+convert_slow at ff_hot read 1.068 % FSR on the extracted first integrator (0.629 % on its
+schematic). A 160 us run that saved the first integrator's nodes showed no leak: between the
+end of one phase 2 and the next, the output differential held to 0.23 mV in most cycles, but
+in two cycles, 100 us apart, it jumped by about 80 mV at the end of phase 2. In those cycles
+bitout changed about 2 ns before p2 fell, while p1e was still low, so the DAC switches swapped
+refp and refn under the closed top-plate switches and the integrators took a full reversed
+DAC charge. The output latch of the comparator (two kit nand3_1 cells) had moved from one
+state to the other inside one 0.27 ns time step that started on a clk edge, with setb and
+resetb both high and still to within 40 mV. The kit cells carry no junction or wire
+capacitance, so nothing held the latch nodes against the solver's step. The same 49 us
+stretch at trtol 1 had no such change, nor did it with 10 fF on the latch nodes; over the
+whole 444 us run 10 fF left 5 such changes (0.513 % FSR), 10 fF on the latch and buffer
+nodes left 3 (0.488 %), and 30 fF left none (0.037 %). Each latch node now carries a 4 x 4 um
+MIM capacitor (about 35 fF), and the conversion figures count the changes of bitout while
+clk is low (phase2_bit_changes), which should be 0.

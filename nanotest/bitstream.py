@@ -112,6 +112,21 @@ def supply_power_uw(table, vdd, start, stop):
     return -charge / (stop - start) * vdd * 1e6
 
 
+def phase2_bit_changes(table, logic_high, start, stop):
+    """Changes of bitout between start and stop while clk is low.
+
+    The comparator decides at the p1e rise, a few ns after each clk rise, so bitout moves
+    only while clk is high. A change while clk is low swaps the DAC references in the middle
+    of phase 2, which the integrators take as a full reversed DAC charge.
+    """
+    time, clock = column(table, "time"), column(table, "clk")
+    level = logic_high / 2
+    bits = column(table, "bitout")
+    changes = np.concatenate([crossings(time, bits, level, True), crossings(time, bits, level, False)])
+    changes = changes[(changes >= start) & (changes <= stop)]
+    return int(np.count_nonzero(sample(time, clock, changes) < level))
+
+
 def conversion(table, vdd, vref, vin_dc, settle):
     """Signed error in V and power in uW over the 256 cycles from en + settle."""
     start = enable_time(table, vdd) + settle
@@ -175,6 +190,9 @@ def main(argv=None):
             print(f"{arguments.prefix}error_pct = {100 * abs(error) / FULL_SCALE_RANGE:.6g}")
             print(f"{arguments.prefix}error_mv = {1e3 * error:.6g}")
             print(f"{arguments.prefix}power_uw = {power:.6g}")
+            start = enable_time(table, vdd)
+            stop = float(column(table, "time")[-1])
+            print(f"{arguments.prefix}phase2_bit_changes = {phase2_bit_changes(table, vdd, start, stop)}")
         elif arguments.kind == "peaks":
             peaks = integrator_peaks(table, vdd, environment("vref"), environment("vcm"), arguments.settle_us * 1e-6)
             for name, value in peaks.items():

@@ -120,6 +120,21 @@ def test_command_line_needs_its_parameters(tmp_path, monkeypatch, capsys):
     assert "error_pct = " in capsys.readouterr().out
 
 
+def test_phase2_bit_changes_counts_only_changes_while_clk_is_low():
+    # clk high in the first half of each period; the comparator's bit moves 30 ns after each rise
+    time = np.arange(0, 20 * PERIOD, 1e-9)
+    clk = square(time, PERIOD)
+    cycle = np.floor((time - 30e-9) / PERIOD)
+    bits = np.where(cycle % 3 == 0, VDD, 0.0)
+    table = {"time": time, "v(clk)": clk, "v(bitout)": bits}
+    assert bitstream.phase2_bit_changes(table, VDD, 0.0, time[-1]) == 0
+    # one bit flips and flips back 100 ns into the clk-low half of cycle 10
+    flip = (time > 10 * PERIOD + PERIOD / 2 + 100e-9) & (time < 10 * PERIOD + PERIOD / 2 + 150e-9)
+    table["v(bitout)"] = np.where(flip, VDD - bits, bits)
+    assert bitstream.phase2_bit_changes(table, VDD, 0.0, time[-1]) == 2
+    assert bitstream.phase2_bit_changes(table, VDD, 11 * PERIOD, time[-1]) == 0
+
+
 def write_integrator_table(path, settled_v1, spike_v2=0.35, vcm=0.9, en_time=0.2e-6, points=40):
     """clk, en and integrator outputs: v1 holds settled_v1[k] differential around each clk rise, v2p spikes mid-cycle."""
     cycles = len(settled_v1)

@@ -325,3 +325,12 @@ C {devices/lab_wire.sym} -510 280 0 0 {name=l27 sig_type=std_logic lab=clkn}
 C {devices/lab_wire.sym} -210 280 0 0 {name=l28 sig_type=std_logic lab=clki}
 C {devices/lab_wire.sym} 1090 -140 0 0 {name=l29 sig_type=std_logic lab=setb}
 C {devices/lab_wire.sym} 1090 60 0 0 {name=l30 sig_type=std_logic lab=resetb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -300 0 0 {name=Chold1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -330 0 0 {name=lw1 lab=state}
+C {devices/lab_pin.sym} 1560 -270 0 0 {name=lw2 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=Chold2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 270 0 0 {name=lw3 lab=stateb}
+C {devices/lab_pin.sym} 1560 330 0 0 {name=lw4 lab=vss}
+T {4x4 um MIM, about 35 fF, on each latch node: the kit cells carry no junction or wire capacitance,} 1480 -440 0 0 0.2 0.2 {}
+T {and with 10 fF or none ngspice at trtol 3 sometimes landed this latch in its other state on the step} 1480 -420 0 0 0.2 0.2 {}
+T {at a clk edge, in phase 2, which swapped the DAC references under the integrators} 1480 -400 0 0 0.2 0.2 {}
