@@ -124,3 +124,16 @@ whole 444 us run 10 fF left 5 such changes (0.513 % FSR), 10 fF on the latch and
 nodes left 3 (0.488 %), and 30 fF left none (0.037 %). Each latch node now carries a 4 x 4 um
 MIM capacitor (about 35 fF), and the conversion figures count the changes of bitout while
 clk is low (phase2_bit_changes), which should be 0.
+
+Power-down current of the transistor clock generator
+----------------------------------------------------
+
+powerdown at ff_hot rose from 0.027 uA to 1.475 uA when the clock generator went from kit
+cells to its own transistors. With a separate source on each block's supply, 1.47 uA of it
+was the clock generator's, and 1.45 uA stayed with clk stopped, so it was leakage, not
+switching. An operating point with en low showed where: every phase output is low while en
+is low, and the off regular-Vt PMOS of the output drivers of p1, p2, p1e and rstb leaked
+194 nA each, those of p1i, p1sp, p1sn, p2p and p2n 99 nA each, and four delay-stage PMOS 37 to
+52 nA each. These 13 PMOS are now pfet_01v8_hvt, as in the kit's cells, and powerdown at
+ff_hot reads 0.027 uA again. clockgen_timing moved each phase gap by less than 0.13 ns at
+every corner (at ff_hot the gap from p2p off to p1e on grew from 2.17 to 2.22 ns).
