@@ -101,11 +101,13 @@ Blocks
        vcm and the sense node at vbn until release, 3.5 times its reference current from
        the supply
    * - comparator
-     - StrongARM with a NAND SR latch, buffered outputs
+     - StrongARM with a NAND SR latch whose two nodes carry 4 x 4 um MIM capacitors,
+       buffered outputs
    * - clockgen
      - non-overlapping phases from two cross-coupled NOR gates with transistor delay stages,
-       drivers as single transistors with fingers, the 8-cycle precharge count (16 o21a_1
-       set stages), decoding of the input, stimulus and feedback switches
+       drivers as single transistors with fingers (hvt PMOS where the output is low in
+       power-down), the 8-cycle precharge count (16 o21a_1 set stages), decoding of the
+       input, stimulus and feedback switches
    * - switches1, switches2
      - transmission-gate switches on the input, reference, v1 and phase-2 top-plate paths,
        single lvt NMOS on vcm nodes, cap_mim_m3_1 arrays
@@ -147,53 +149,60 @@ Figures that no row holds:
      - 1338 ohm ss_cold
      - switch_ron
    * - comparator resolution time, 1 mV input
-     - 0.83 ns tt, 1.34 ns ss_cold, 1.16 ns ss_hot, 0.68 ns ff_hot
-     - comparator (circuit unchanged since that run)
+     - 1.60 ns tt, 2.89 ns ss_cold, 2.53 ns ss_hot, 1.17 ns ff_hot, with the latch
+       capacitors
+     - comparator, signoff sim at the four corners on commit e5414d0
    * - gaps between the clock phases (p2p off to p1e on at clk rise, p1 off to p2 on at
        clk fall)
-     - 2.9 and 3.7 ns tt, 4.7 and 6.0 ns ss_cold, 4.3 and 5.4 ns ss_hot, 2.2 and 2.8 ns
-       ff_hot; the feedback switches open 1.0 ns after p2 at tt and 0.56 ns at ff_hot
-     - clockgen_timing
+     - 3.0 and 3.9 ns tt, 4.8 and 6.2 ns ss_cold, 4.4 and 5.7 ns ss_hot, 2.2 and 2.9 ns
+       ff_hot; the feedback switches open 0.99 ns after p2 at tt and 0.54 ns at ff_hot
+     - clockgen_timing, signoff sim at the four corners with the hvt drivers of commit
+       e5414d0
    * - release of the integrators after en, fast mode
      - 2.93 us (the eighth cycle) at tt and ss_hot
      - enable_start
 
-The corners that cross the locked ones were run once with ``make crossings``, on the
-schematic of the first integrator (before its layout key was set). Every block works at each
-of them and every figure meets the limit that the same row has at the locked corners.
+The corners that cross the locked ones were run once with ``make crossings`` on commit
+d4421d8's circuits, with the first integrator from its extracted layout in settle and from
+its schematic in ota_ac; the comparator column comes from a rerun of the comparator bench
+after its latch capacitors went in. Every block works at each of them and every figure meets
+the limit that the same row has at the locked corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing corner
-     - settle / test / peak (ns)
+     - settle / test / peak (ns), extracted
+     - OTA gain (dB), phase margin, CM phase margin (deg), worst case
      - bias_startup (us), ib1 fast (uA)
      - comparator resolve (ns), offset (mV)
      - worst input switch (ohm)
    * - ss, 1.62 V, -40 C, typical passives
-     - 73.0 / 92.0 / 82.3
-     - 0.101, 32.0
-     - 1.34, 0.009
+     - 94.4 / 112.3 / 102.8
+     - 71.6, 66.6, 83.5
+     - 0.107, 32.0
+     - 2.67, 0.014
      - 1338
    * - ff, 1.62 V, 85 C, low passives
-     - 45.3 / 56.1 / 50.1
-     - 0.079, 52.6
-     - 0.80, 0.007
+     - 55.6 / 67.7 / 61.6
+     - 68.2, 67.6, 83.6
+     - 0.087, 52.6
+     - 1.49, 0.009
      - 558
    * - ss, 1.62 V, -40 C, low passives
-     - 58.4 / 71.9 / 64.8
-     - 0.101, 37.9
-     - 1.34, 0.009
+     - 79.0 / 90.4 / 84.4
+     - 71.6, 66.0, 83.8
+     - 0.107, 37.9
+     - 2.48, 0.013
      - 1338
    * - ff, 1.98 V, 85 C, high passives
-     - 66.7 / 85.7 / 75.4
-     - 0.049, 40.8
-     - 0.68, -0.036
+     - 79.3 / 99.0 / 88.8
+     - 71.2, 68.9, 81.9
+     - 0.052, 40.8
+     - 1.35, -0.034
      - 377
 
-ota_ac at the crossing corners and ``make mismatch`` (the 8 samples at ss_cold, ss_hot and
-ff_hot in fast mode and at tt and ss_hot in slow mode) were started once and stopped before
-they finished, so neither has figures here.
+MISMATCH_PLACEHOLDER
 
 Wall time of the ``.ci/run`` of commit 4000d4e on 8 cores: 49 min (2957 s), with 247
 CPU-minutes, over the 200 CPU-minutes that a 2-core machine would need to finish within two

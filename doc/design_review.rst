@@ -28,12 +28,13 @@ part that carries the test is not built yet and the item stands in the open list
      - States scaled without changing a bit: a1 = 1/8 (Ci1 = 8 pF for Cs1 = 1 pF),
        b = 1/4, a2 = 1/3. Test mode then peaks at 0.66 vref (v1) and 0.54 vref (v2).
      - Capacitor values in switches1 and switches2. ``make peaks`` ran test mode at
-       -6 dBFS at ss_cold once, outside CI: settled peaks 0.62 vref (v1) and 0.72 vref
-       (v2), so v2 exceeds the ideal loop's 0.54 vref, and single outputs leave vcm by up
-       to 0.64 V (v1) and 0.38 V (v2) inside a cycle. The same run tracks the stimulus
-       within 1.42 % FSR, against 0.26 % at tt; the phase-2 settling of D1 and D2 is the
-       suspect. The model's clipping at each corner's OTA range is pending with the
-       model.
+       -6 dBFS at ss_cold once, outside CI, on the circuits of commit d4421d8 with the
+       first integrator extracted: settled peaks 0.50 vref (v1) and 0.25 vref (v2), and
+       single outputs leave vcm by up to 0.57 V (v1) and 0.22 V (v2) inside a cycle,
+       kicks included. The same run tracks the stimulus within 0.024 % FSR. An earlier
+       run, before the settling fixes of D1 and D2 and the comparator latch capacitors,
+       read 0.62 and 0.72 vref and 1.42 % FSR. The model's clipping at each corner's OTA
+       range is pending with the model.
    * - R2
      - The sinc3 residue overstates THD+N by 1.8 to 4.2 dB, because shaped quantization
        noise near the band edge is weighed wrongly and the fit removes stimulus noise
@@ -182,11 +183,16 @@ part that carries the test is not built yet and the item stands in the open list
        off in some cycles only when the solver's truncation tolerance was loose; at trtol 1
        and 3 every step lay within 0.2 mV of its ideal value. The system runs now use
        trtol 3 from one include (design failures, "Hot-corner errors and offset spread
-       that came from the solver"). No leakage path was found.
-     - wakeup, convert_slow, wakeup_low and wakeup_high at every corner in CI: all met at
-       trtol 3 except convert_slow at ff_hot, which reads 1.068 % FSR (-17.1 mV) on this
-       version and stands open; a leak into the first integrator that grows with
-       temperature and with the slow mode's longer phases is the suspect there.
+       that came from the solver"). No leakage path was found. The error left at ff_hot
+       in slow mode (1.068 % FSR) came from the comparator's output latch, which the solver
+       now and then flipped on a clk edge in phase 2, so that the DAC references swapped
+       under the integrators; each latch node now carries a MIM capacitor (design failures,
+       "Comparator output latch flipped by the solver in phase 2").
+     - wakeup, convert_slow, wakeup_low and wakeup_high at every corner in CI, and the
+       project rows bit_hold_fast and bit_hold_slow, which count bitout changes while clk
+       is low and allow none. Before the CI run, convert_slow on commit d4421d8 read
+       0.031, 0.006, 0.031 and 0.037 % FSR at tt, ss_cold, ss_hot and ff_hot (signoff sim
+       of convert_slow at the four corners), with no change of bitout in phase 2.
    * - D6
      - At enable both OTA outputs leave vcm for about 1.2 us, and with 0.9 FS at the input
        v2 sits at the rails for 30 us, so a wake-up window at 10 us reads wrong.
