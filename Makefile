@@ -98,7 +98,7 @@ mismatch: all
 			--out build/signoff/mismatch/fast_$$corner | tee build/signoff/mismatch/fast_$$corner.log; \
 	done
 	@for corner in tt ss_hot; do \
-		signoff sim signoff/nanotest.toml convert_slow --corner $$corner --samples 8 -j 8 \
+		signoff sim signoff/nanotest.toml convert_slow --at vin_dc=-0.25 --corner $$corner --samples 8 -j 8 \
 			--out build/signoff/mismatch/slow_$$corner | tee build/signoff/mismatch/slow_$$corner.log; \
 	done
 	$(PYTHON) -m nanotest.table figures build/signoff/mismatch/*.log

@@ -116,7 +116,7 @@ Results
 -------
 
 The rows of the specification at the four corners (tt; ss_cold 1.62 V -40 C; ss_hot
-1.62 V 85 C; ff_hot 1.98 V 85 C) are in the README, from one ``.ci/run`` of this version.
+1.62 V 85 C; ff_hot 1.98 V 85 C) are in the README, from one ``.ci/run`` of commit 5c7a38c.
 Figures that no row holds:
 
 .. list-table::
@@ -126,20 +126,20 @@ Figures that no row holds:
      - Value
      - Run
    * - supply power, fast mode
-     - 345.5 uW tt, 212.0 uW ss_cold, 305.6 uW ss_hot, 529.0 uW ff_hot
+     - 345.6 uW tt, 212.2 uW ss_cold, 305.6 uW ss_hot, 527.5 uW ff_hot
      - wake_fast, 0.3 V in, in ``.ci/run``
    * - supply power, slow mode
-     - 101.5 uW tt, 61.9 uW ss_cold, 89.8 uW ss_hot, 158.5 uW ff_hot
+     - 101.5 uW tt, 61.9 uW ss_cold, 89.8 uW ss_hot, 157.0 uW ff_hot
      - convert_slow, -0.25 V in, in ``.ci/run``
-   * - power-down current (stretch row, missed)
-     - 1.475 uA at ff_hot
+   * - power-down current (stretch row, met)
+     - 0.027 uA at ff_hot
      - powerdown, in ``.ci/run``
    * - bias outputs ib1 and ib2, fast mode
      - 40.1 and 10.1 uA tt, 27.9 and 7.0 uA ss_cold, 39.8 and 10.0 uA ss_hot, 55.0 and
        13.8 uA ff_hot; a quarter of each in slow mode
      - startup, in ``.ci/run``
    * - wake-up error over the 8 mismatch samples at tt, signed
-     - -1.66 to +1.17 mV, sigma 0.94 mV
+     - -2.34 to +1.66 mV, sigma 1.52 mV
      - wakeup_mismatch, in ``.ci/run``
    * - on-resistance of the phase-2 top-plate transmission gates, 0.9 to 1.2 V
      - first integrator 192 ohm tt, 446 ohm ss_cold, 114 ohm ff_hot; second integrator
@@ -202,12 +202,50 @@ the limit that the same row has at the locked corners.
      - 1.35, -0.034
      - 377
 
-MISMATCH_PLACEHOLDER
+``make mismatch`` ran the 8 locked mismatch samples once, outside CI, with the first
+integrator extracted: fast mode at ss_cold on commit d4421d8, and fast mode at ss_hot and
+ff_hot and slow mode at tt and ss_hot on commit e5414d0 (the two differ only in the clock
+generator's power-down leakage). In the slow-mode runs the bench's post-processing stopped
+because ``make mismatch`` did not pass vin_dc to the samples; the simulations ran at the
+deck's -0.25 V, and the figures below come from running the same post-processing on their
+records with vin_dc = -0.25 V by hand. Signed errors; sigma is the sample standard deviation.
 
-Wall time of the ``.ci/run`` of commit 4000d4e on 8 cores: 49 min (2957 s), with 247
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, corner, DC input
+     - error range (mV)
+     - sigma (mV)
+     - worst (% FSR)
+   * - fast, ss_cold, 0.3 V
+     - -1.86 to +0.98
+     - 0.96
+     - 0.116
+   * - fast, ss_hot, 0.3 V
+     - -1.95 to +2.05
+     - 1.49
+     - 0.128
+   * - fast, ff_hot, 0.3 V
+     - -2.44 to +1.76
+     - 1.55
+     - 0.153
+   * - slow, tt, -0.25 V
+     - -2.05 to +2.34
+     - 1.67
+     - 0.146
+   * - slow, ss_hot, -0.25 V
+     - -2.05 to +2.25
+     - 1.63
+     - 0.140
+
+No sample changed bitout while clk was low.
+
+Wall time of the ``.ci/run`` of commit 5c7a38c on 8 cores: 52 min (3117 s), with 276
 CPU-minutes, over the 200 CPU-minutes that a 2-core machine would need to finish within two
-hours. The longest bench is stimulus_tt at tt, 26.5 min; a wake_fast run takes about 7 min
-and a convert_slow run about 11 min at trtol 3.
+hours. The longest bench is stimulus_tt at tt, 27.5 min; in that run a wake_fast run took
+8.6 min on average (20 runs, 10263 s in all) and a convert_slow run 8.6 min. A 20 us
+wake_fast run at tt took 84 s on this version against 75 s on commit 3e28e4e, run side by
+side; which change of this version costs the difference was not isolated.
 
 Simulation notes
 ----------------
@@ -232,20 +270,22 @@ noise. The OTA's input-referred noise from a .noise run at tt is an estimate for
 (OTA1 about 1.2e-10 V^2 from 10 Hz to 10 kHz).
 
 The two plots below were made by nanotest/plots.py, the generator behind ``make plots``,
-from the tables of the runs named under them, on the first-cut circuit (schematic, kit delay
-chains, ib1 at 20 uA, system runs at trtol 20); they were not redrawn for this version.
+from the tables that the ``.ci/run`` of commit 5c7a38c wrote (first integrator extracted);
+the generator was run on those tables by hand, not through ``make plots``, which would run
+both benches again.
 
 .. figure:: plots/wake_fast_tt.png
 
    Fast-mode wake-up at tt with 0.3 V in: a 63-tap triangular mean of bitout after en
-   rises. Run: signoff sim of wake_fast at tt.
+   rises. Run: wake_fast at tt in the ``.ci/run`` of commit 5c7a38c.
 
 .. figure:: plots/stimulus_tt.png
 
    Test mode at tt: the 255-tap triangular mean of bitout against that of the stimulus
    bits two cycles earlier, and their difference. Windows that start before en + 10 us are
    drawn too, so the first part of the lower trace lies outside the window that
-   track_stimulus judges (0.262 % FSR). Run: signoff sim of stimulus_tt at tt.
+   track_stimulus judges (0.049 % FSR). Run: stimulus_tt at tt in the ``.ci/run`` of
+   commit 5c7a38c.
 
 Area
 ----

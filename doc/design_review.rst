@@ -162,9 +162,9 @@ part that carries the test is not built yet and the item stands in the open list
        (design failures, "Hot-corner errors and offset spread that came from the solver").
        At trtol 3 the first integrator alone drifts by an input-referred offset of -2.5 to
        +2.7 mV over the 8 samples at tt (sigma 1.6 mV), which matches its devices.
-     - wakeup_mismatch at tt in CI: signed errors of -1.66 to +1.17 mV over the 8 samples
-       (sigma 0.94 mV). ``make mismatch`` for the other corners and slow mode has not
-       finished a run yet.
+     - wakeup_mismatch at tt in CI, and ``make mismatch`` once outside CI (datasheet,
+       "Results"): sigma 0.96 to 1.55 mV in fast mode at ss_cold, ss_hot and ff_hot and
+       1.63 to 1.67 mV in slow mode at tt and ss_hot, worst sample 0.153 % FSR.
    * - D4
      - ota_ac biases the OTAs from ideal 20 and 10 uA sources at every corner, never runs
        slow mode, and forces the CMFB's inner node from a bench source.
@@ -192,7 +192,8 @@ part that carries the test is not built yet and the item stands in the open list
        project rows bit_hold_fast and bit_hold_slow, which count bitout changes while clk
        is low and allow none. Before the CI run, convert_slow on commit d4421d8 read
        0.031, 0.006, 0.031 and 0.037 % FSR at tt, ss_cold, ss_hot and ff_hot (signoff sim
-       of convert_slow at the four corners), with no change of bitout in phase 2.
+       of convert_slow at the four corners), with no change of bitout in phase 2; the CI run
+       of commit 5c7a38c read 0.031, 0.006, 0.037 and 0.037 % FSR.
    * - D6
      - At enable both OTA outputs leave vcm for about 1.2 us, and with 0.9 FS at the input
        v2 sits at the rails for 30 us, so a wake-up window at 10 us reads wrong.

@@ -29,40 +29,43 @@ cycles later.
 
 The first integrator is drawn in Magic and every bench simulates it from its extraction
 (capacitance only); the other cells are simulated from their schematics. The figures come
-from one `.ci/run` in a fresh clone of commit 4000d4e, whose circuits and benches are those
-of this version (49 min of wall time and 247 CPU-minutes on 8 cores, SIGNOFF PASS for
-integrator1 and SIGNOFF OPEN for nanotest): the settle rows of signoff/integrator1.toml and of signoff/nanotest.toml
-gave the same figures. Rows marked open stand in signoff/pending.
+from one `.ci/run` in a fresh clone of commit 5c7a38c, whose circuits and benches are those
+of this version (52 min of wall time and 276 CPU-minutes on 8 cores, SIGNOFF PASS for
+integrator1 and SIGNOFF OPEN for nanotest): the settle rows of signoff/integrator1.toml and
+of signoff/nanotest.toml gave the same figures. Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| settle (ns), extracted | 150 max | 69.7 | 112.0 | 92.8 | 52.5 | met |
-| settle_test (ns), extracted, project row | 150 max | 88.0 | 136.7 | 111.8 | 63.9 | met |
-| settle_peak (ns), extracted, project row | 150 max | 78.4 | 123.5 | 102.0 | 58.1 | met |
+| settle (ns), extracted | 150 max | 69.8 | 111.6 | 92.4 | 52.7 | met |
+| settle_test (ns), extracted, project row | 150 max | 87.6 | 136.4 | 111.4 | 63.6 | met |
+| settle_peak (ns), extracted, project row | 150 max | 78.3 | 123.1 | 101.6 | 57.6 | met |
 | ota_gain (dB), worst OTA and mode | 60 min | 71.6 | 71.6 | 70.1 | 71.1 | met |
 | ota_phase_margin (deg), worst case | 60 min | 67.7 | 67.1 | 68.8 | 68.0 | met |
 | cmfb_phase_margin (deg), worst case | 45 min | 83.2 | 82.8 | 82.6 | 83.5 | met |
 | bias_startup (us) | 5 max | 0.073 | 0.106 | 0.127 | 0.052 | met |
 | wakeup (% FSR), 0.3 V in | 1 max | 0.006 | 0.006 | 0.024 | 0.000 | met |
-| wakeup_mismatch (% FSR), worst of 8 samples at tt | 1 max | 0.104 | | | | met |
-| wakeup_low (% FSR), -0.7 V in, project row | 1 max | 0.073 | 0.018 | 0.055 | 0.067 | met |
-| wakeup_high (% FSR), +0.7 V in, project row | 1 max | 0.037 | 0.043 | 0.024 | 0.031 | met |
-| enable_cm1 (mV), project row | 50 max | 9.4 | 4.1 | 9.2 | 16.4 | met |
-| enable_cm2 (mV), project row | 50 max | 6.6 | 1.0 | 3.8 | 10.4 | met |
-| power_fast (uW) | 500 max | 345.5 | | | | met |
-| convert_slow (% FSR), -0.25 V in | 1 max | 0.262 | 0.061 | 0.006 | 1.068 | open: missed at ff_hot |
+| wakeup_mismatch (% FSR), worst of 8 samples at tt | 1 max | 0.146 | | | | met |
+| wakeup_low (% FSR), -0.7 V in, project row | 1 max | 0.055 | 0.018 | 0.031 | 0.085 | met |
+| wakeup_high (% FSR), +0.7 V in, project row | 1 max | 0.031 | 0.018 | 0.012 | 0.031 | met |
+| bit_hold_fast (count), 0.3 V in, project row | 0 max | 0 | 0 | 0 | 0 | met |
+| bit_hold_slow (count), -0.25 V in, project row | 0 max | 0 | 0 | 0 | 0 | met |
+| enable_cm1 (mV), project row | 50 max | 9.2 | 2.6 | 9.2 | 16.2 | met |
+| enable_cm2 (mV), project row | 50 max | 6.5 | 0.8 | 3.7 | 10.4 | met |
+| power_fast (uW) | 500 max | 345.6 | | | | met |
+| convert_slow (% FSR), -0.25 V in | 1 max | 0.031 | 0.006 | 0.037 | 0.037 | met |
 | power_slow (uW) | 160 max | 101.5 | | | | met |
 | track_stimulus (% FSR) | 1 max | 0.049 | | | | met |
-| powerdown_current (uA), stretch | 1 max | | | | 1.475 | stretch missed |
+| powerdown_current (uA), stretch | 1 max | | | | 0.027 | met |
 | sndr_fast, sndr_slow, selftest_error, agreement | | | | | | open: model not built |
 | logic_bench, logic_reset, flow rows | | | | | | open: self-test logic not built |
 
-The 8 mismatch samples of wakeup_mismatch read signed errors of -1.66 to +1.17 mV (sigma
-0.94 mV). integrator1 passes the kit's DRC decks and LVS, and its layout fault (one Ci1 unit
-left off the p side) is caught by LVS. Power at the other corners, for information: 212.0 uW
-(ss_cold), 305.6 uW (ss_hot) and 529.0 uW (ff_hot) in fast mode; 61.9, 89.8 and 158.5 uW in
-slow mode. The power-down stretch figure rose from 0.027 uA to 1.475 uA at ff_hot with this
-version, and the cause is not found yet.
+The 8 mismatch samples of wakeup_mismatch read signed errors of -2.34 to +1.66 mV (sigma
+1.52 mV). integrator1 passes the kit's DRC decks and LVS, and its layout fault (one Ci1 unit
+left off the p side) is caught by LVS. Power at the other corners, for information: 212.2 uW
+(ss_cold), 305.6 uW (ss_hot) and 527.5 uW (ff_hot) in fast mode; 61.9, 89.8 and 157.0 uW in
+slow mode. The bit_hold rows count changes of bitout while clk is low; such a change swaps
+the DAC references in phase 2, and before the comparator's latch nodes carried capacitors the
+solver made 13 of them in the slow-mode run at ff_hot (1.068 % FSR).
 
 ## Commands
 
