@@ -137,3 +137,29 @@ is low, and the off regular-Vt PMOS of the output drivers of p1, p2, p1e and rst
 52 nA each. These 13 PMOS are now pfet_01v8_hvt, as in the kit's cells, and powerdown at
 ff_hot reads 0.027 uA again. clockgen_timing moved each phase gap by less than 0.13 ns at
 every corner (at ff_hot the gap from p2p off to p1e on grew from 2.17 to 2.22 ns).
+
+Enable after a long power-down misread by the bench
+---------------------------------------------------
+
+enable_again with 1 ms of en low read 42.7 and 55.5 mV of common-mode error (first and
+second integrator) at tt, against 8.0 and 6.7 mV after 20 us or 200 us of en low. The
+records after release were the same in all three runs: the same peaks (52.6 and 77.0 mV,
+the switching kicks) at the same times. Every node of the modulator starts from one state
+too: from every node at 0 V and from every node at vdd, 20 us of en low left each node
+within 5 mV of the other start at tt, ss_cold, ss_hot and ff_hot. The error was the deck's
+own measure. ngspice keeps a meas result to seven significant digits, which at 1 ms is
+1 ns, so the clock period taken from two measured clk edges was off by up to a nanosecond
+and the phase-end samples stepped from it drifted by several nanoseconds over the window,
+into the kicks after the clk edges. The enable benches now write their waveforms and
+nanotest.enable judges them at full precision (9.2 and 6.5 mV for enable_start at tt as
+before, 8.0 and 6.9 mV after 1 ms at tt). The enable after a long power-down is held at
+ss_hot and ff_hot, in fast mode and with slow mode selected while en is low, and every
+corner starts an enable from every node at 0 V and at vdd.
+
+The 1 ms of en low had cost about 6 CPU-minutes a run at a 20 ns step limit. Nothing
+switches while en is low and clk stopped, so the bench lets the step grow to 1 us there,
+and the first clock stops after the first enable rather than running on under a
+behavioural switch. At ff_hot, fast mode, the 1 ms run read 16.0 and 10.2 mV with 20 ns
+steps and 15.9 and 10.3 mV with 1 us steps, in about a minute instead of six. In that run
+the old precharge count released two cycles earlier after the long off (2.13 us after en
+against 2.91 us), which a count node that power-down leaves undefined would explain.
