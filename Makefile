@@ -12,10 +12,11 @@ CHECKER := build/logic/check/check
 COSIM := build/logic/cosim/stimulus_cosim.so
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/integrator1.gds
+EXTRACTION := build/extraction/integrator1.spice
 
-.PHONY: all netlists logic layout test pytest signoff pending main peaks plots crossings mismatch clean
+.PHONY: all netlists logic layout extraction test pytest signoff pending main peaks plots crossings mismatch clean
 
-all: netlists logic layout
+all: netlists logic layout extraction
 
 netlists: $(NETLISTS)
 
@@ -48,6 +49,17 @@ $(LAYOUT): layout/integrator1.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >integrator1.log 2>&1 \
 		|| { tail -20 integrator1.log; exit 1; }
 	@grep -E 'magic drc|bounding box' $(@D)/integrator1.log
+
+# integrator1 extracted from its GDS (capacitance only) with its parallel fingers merged,
+# the netlist that the benches simulate through the cell's extracted key
+extraction: $(EXTRACTION)
+
+$(EXTRACTION): $(LAYOUT) layout/extract_integrator1.tcl layout/merge_fingers.py spice/integrator1.spice
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract_integrator1.tcl \
+		>extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py $(@D)/integrator1_magic.spice spice/integrator1.spice --output $@
+	@echo "$@: $$(grep -c '^X' $@) devices, $$(grep -c '^C' $@) wiring capacitors"
 
 test: all pytest signoff pending
 
