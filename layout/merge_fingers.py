@@ -132,8 +132,8 @@ def merge(text, name, ports):
 
         extra = "".join(f" {key}={value}" for key, value in first.items()
                         if key not in AREAS + ("w", "l"))
-        out.append(f"X{index} {drain} {gate} {source} {bulk} {model} ad={ad:.6g} pd={pd:.6g} "
-                   f"as={as_:.6g} ps={ps:.6g} w={first['w']} l={first['l']}{extra} "
+        out.append(f"X{index} {drain} {gate} {source} {bulk} {model} ad={ad:.8g} pd={pd:.8g} "
+                   f"as={as_:.8g} ps={ps:.8g} w={first['w']} l={first['l']}{extra} "
                    f"m={count} mult={count}")
         index += 1
     for nodes, model, params in others:
