@@ -3,7 +3,13 @@ ota_ac: loop gains of both OTAs in the phase-1 and phase-2 networks of their int
 .include host.spice
 
 .param fast_period=390.625n slow_period=1.5625u
+* the clocked run lasts this many slow cycles, four fast ones each
+.param slow_cycles=2
+.param t_stop={slow_cycles * slow_period}
 .csparam rail={vdd}
+.csparam fast_period={fast_period}
+.csparam slow_period={slow_period}
+.csparam t_stop={t_stop}
 
 * lets the dc ties go 1 ns into the transient, closed again for the ac runs
 .model release_switch sw vt={vdd / 2} vh=0 ron=1 roff=1e15
@@ -251,49 +257,90 @@ vhold_b2s hold_b2s 0 0.6
 .control
 set cases = ( a1f a2f b1f b2f a1s a2s b1s b2s )
 
-* operating point with each hold source at its OTA's common-mode reference
-save v(xa1f.vbn) v(xa2f.vbn) v(xb1f.vbn) v(xb2f.vbn) v(xa1s.vbn) v(xa2s.vbn) v(xb1s.vbn) v(xb2s.vbn)
-op
-foreach case $cases
-  let reference = v(x{$case}.vbn)
-  alter vhold_{$case} dc = $&reference
-end
-
-* clocked run of 48 fast and 12 slow cycles in which the dc ties let go and the sense node sets
-* its own charge, read 7 ns before the end of each network's own phase in the last cycle
-save v(cmgate_a1f) v(cmgate_a2f) v(cmgate_b1f) v(cmgate_b2f) v(cmgate_a1s) v(cmgate_a2s) v(cmgate_b1s) v(cmgate_b2s)
-+ v(outp_a1f) v(outn_a1f) v(outp_a2f) v(outn_a2f) v(outp_b1f) v(outn_b1f) v(outp_b2f) v(outn_b2f)
-+ v(outp_a1s) v(outn_a1s) v(outp_a2s) v(outn_a2s) v(outp_b1s) v(outn_b1s) v(outp_b2s) v(outn_b2s) v(vcm)
-tran 2n 18.75u 0 5n
-foreach case a1f b1f
-  meas tran hold_{$case} find v(cmgate_{$case}) at=18.5477u
-  meas tran outp_{$case} find v(outp_{$case}) at=18.5477u
-  meas tran outn_{$case} find v(outn_{$case}) at=18.5477u
-end
-foreach case a2f b2f a2s b2s
-  meas tran hold_{$case} find v(cmgate_{$case}) at=18.743u
-  meas tran outp_{$case} find v(outp_{$case}) at=18.743u
-  meas tran outn_{$case} find v(outn_{$case}) at=18.743u
-end
-foreach case a1s b1s
-  meas tran hold_{$case} find v(cmgate_{$case}) at=17.9618u
-  meas tran outp_{$case} find v(outp_{$case}) at=17.9618u
-  meas tran outn_{$case} find v(outn_{$case}) at=17.9618u
-end
-meas tran common find v(vcm) at=18.743u
-
 * working values live in the const plot, so that every later plot sees them
-set transient = $curplot
 setplot const
 let value = 0
 let error = 0
-let slope = 0
 let step = 0
+let pending = 0
+foreach case $cases
+  let target_{$case} = 0
+  let hold_{$case} = 0
+  let last_hold_{$case} = 0
+  let last_error_{$case} = 0
+  let slope_{$case} = 0
+end
+let t_fast1 = t_stop - fast_period / 2 - 7n
+let t_slow1 = t_stop - slow_period / 2 - 7n
+let t_phase2 = t_stop - 7n
+
+* tied operating point with each hold source at its OTA's common-mode reference
+save v(xa1f.vbn) v(xa2f.vbn) v(xb1f.vbn) v(xb2f.vbn) v(xa1s.vbn) v(xa2s.vbn) v(xb1s.vbn) v(xb2s.vbn)
++ v(cmgate_a1f) v(cmgate_a2f) v(cmgate_b1f) v(cmgate_b2f) v(cmgate_a1s) v(cmgate_a2s) v(cmgate_b1s) v(cmgate_b2s)
++ v(outp_a1f) v(outn_a1f) v(outp_a2f) v(outn_a2f) v(outp_b1f) v(outn_b1f) v(outp_b2f) v(outn_b2f)
++ v(outp_a1s) v(outn_a1s) v(outp_a2s) v(outn_a2s) v(outp_b1s) v(outn_b1s) v(outp_b2s) v(outn_b2s) v(vcm)
+op
+foreach case $cases
+  let target_{$case} = v(vcm)
+  let hold_{$case} = v(x{$case}.vbn)
+  let last_hold_{$case} = hold_{$case}
+  let last_error_{$case} = (v(outp_{$case}) + v(outn_{$case})) / 2 - target_{$case}
+  let hold_{$case} = hold_{$case} + 1m
+  let value = hold_{$case}
+  alter vhold_{$case} dc = $&value
+end
+
+* the sense node keeps the charge that it has when the ties let go, and from the reference
+* alone the outputs start some 300 mV high and need dozens of cycles to settle. Trimming
+* each hold first, so that the tied outputs sit at vcm, leaves a few cycles to settle.
+repeat 2
+  op
+  let pending = 0
+  foreach case $cases
+    let error = (v(outp_{$case}) + v(outn_{$case})) / 2 - target_{$case}
+    let step = hold_{$case} - last_hold_{$case}
+    if abs(step) gt 10u
+      let slope_{$case} = (error - last_error_{$case}) / step
+    end
+    if abs(error) gt 100u
+      let last_hold_{$case} = hold_{$case}
+      let last_error_{$case} = error
+      let hold_{$case} = hold_{$case} - error / slope_{$case}
+      let value = hold_{$case}
+      alter vhold_{$case} dc = $&value
+      let pending = pending + 1
+    end
+  end
+  if pending eq 0
+    break
+  end
+end
+
+* clocked run in which the dc ties let go and the sense node sets its own charge, read
+* 7 ns before the end of each network's own phase in the last cycle
+tran 2n $&t_stop 0 10n
+foreach case a1f b1f
+  meas tran hold_{$case} find v(cmgate_{$case}) at=$&t_fast1
+  meas tran outp_{$case} find v(outp_{$case}) at=$&t_fast1
+  meas tran outn_{$case} find v(outn_{$case}) at=$&t_fast1
+end
+foreach case a2f b2f a2s b2s
+  meas tran hold_{$case} find v(cmgate_{$case}) at=$&t_phase2
+  meas tran outp_{$case} find v(outp_{$case}) at=$&t_phase2
+  meas tran outn_{$case} find v(outn_{$case}) at=$&t_phase2
+end
+foreach case a1s b1s
+  meas tran hold_{$case} find v(cmgate_{$case}) at=$&t_slow1
+  meas tran outp_{$case} find v(outp_{$case}) at=$&t_slow1
+  meas tran outn_{$case} find v(outn_{$case}) at=$&t_slow1
+end
+meas tran common find v(vcm) at=$&t_phase2
+
+set transient = $curplot
+setplot const
 foreach case $cases
   let target_{$case} = ({$transient}.outp_{$case} + {$transient}.outn_{$case}) / 2
   let hold_{$case} = {$transient}.hold_{$case}
-  let last_hold_{$case} = 0
-  let last_error_{$case} = 0
 end
 setplot $transient
 
@@ -314,10 +361,13 @@ foreach mode f s
   alter vp2b_2{$mode} dc = 0
 end
 
-* the common-mode gain from cmgate is high, so each hold is trimmed by secant steps until the
-* output common mode matches the transient
-save all
+* the hold is trimmed again, by secant steps from a 1 mV probe, until the output common mode
+* matches the transient's within 0.1 mV. Each operating point is only good to some 10 uV, so
+* a slope is taken from steps of 10 uV or more and a tighter target makes the steps diverge.
+save v(vcm)
 foreach case $cases
+  save v(outp_{$case}) v(outn_{$case}) v(ip_{$case}) v(in_{$case}) v(cmgate_{$case})
+  save i(vdp_{$case}) i(vdn_{$case}) i(vcp_{$case})
   let value = hold_{$case}
   alter vhold_{$case} dc = $&value
 end
@@ -331,20 +381,29 @@ foreach case $cases
 end
 repeat 5
   op
+  let pending = 0
   foreach case $cases
     let error = (v(outp_{$case}) + v(outn_{$case})) / 2 - target_{$case}
     let step = hold_{$case} - last_hold_{$case}
-    if abs(error) gt 1u and abs(step) gt 1n
-      let slope = (error - last_error_{$case}) / step
+    if abs(step) gt 10u
+      let slope_{$case} = (error - last_error_{$case}) / step
+    end
+    if abs(error) gt 100u
       let last_hold_{$case} = hold_{$case}
       let last_error_{$case} = error
-      let hold_{$case} = hold_{$case} - error / slope
+      let hold_{$case} = hold_{$case} - error / slope_{$case}
       let value = hold_{$case}
       alter vhold_{$case} dc = $&value
+      let pending = pending + 1
     end
   end
+  if pending eq 0
+    break
+  end
 end
-op
+if pending gt 0
+  op
+end
 foreach case $cases
   let output_cm_error_mv = 1000 * ((v(outp_{$case}) + v(outn_{$case})) / 2 - v(vcm))
   print output_cm_error_mv

@@ -137,3 +137,28 @@ is low, and the off regular-Vt PMOS of the output drivers of p1, p2, p1e and rst
 52 nA each. These 13 PMOS are now pfet_01v8_hvt, as in the kit's cells, and powerdown at
 ff_hot reads 0.027 uA again. clockgen_timing moved each phase gap by less than 0.13 ns at
 every corner (at ff_hot the gap from p2p off to p1e on grew from 2.17 to 2.22 ns).
+
+Merged fingers that kept the junctions of one finger
+----------------------------------------------------
+
+Magic's own merge (`ext2spice merge aggressive`) writes each merged device with the junction
+areas and perimeters of its first finger, and M multiplies them. Where fingers share their
+diffusion this is wrong: the 8-finger diode of OTA1's tail mirror got a drain of 11.6 um²
+and 84.6 um of perimeter against 7.25 um² and 52.9 um drawn, and the phase-2 top-plate
+switches lost a third of their junction on one side. Magic also writes the ports of the
+flattened cell in its own order. The extraction now keeps one device a finger, and
+layout/merge_fingers.py merges the parallel fingers, sums each net's junction over them,
+writes the count as m=N mult=N and orders the ports as the schematic does.
+
+ota_ac too costly to run at every corner
+----------------------------------------
+
+The bench's clocked run (48 fast and 12 slow cycles, tmax 5 ns) took 80 % of its 147 CPU
+seconds at tt and 192 at ss_cold. It started from the tied operating point with each hold
+at the OTA's reference vbn, where the common-mode gain from cmgate left the outputs 0.13 to
+0.35 V above vcm in the first cycle, and the sense node needed dozens of cycles to settle. Each hold is now
+trimmed first, so that the tied outputs sit at vcm, and the clocked run is 2 slow cycles
+(8 fast ones) at tmax 10 ns. The holds are trimmed afterwards to 0.1 mV of the transient's
+output common mode: a target of 1 uV lies below the accuracy of one operating point, and the
+secant steps diverged once the bench stopped at convergence. Every figure moved by less than
+0.01 dB and 0.02 degrees at tt.
