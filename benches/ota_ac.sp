@@ -361,21 +361,15 @@ foreach mode f s
   alter vp2b_2{$mode} dc = 0
 end
 
-* the hold is trimmed again, by secant steps from a 1 mV probe, until the output common mode
-* matches the transient's within 0.1 mV. Each operating point is only good to some 10 uV, so
-* a slope is taken from steps of 10 uV or more and a tighter target makes the steps diverge.
+* the hold is trimmed again by secant steps, the first with the slope of the tied circuit,
+* until the output common mode matches the transient's within 0.1 mV. Each operating point
+* is only good to some 10 uV, so a slope is taken from steps of 10 uV or more, and a tighter
+* target makes the steps diverge.
 save v(vcm)
 foreach case $cases
   save v(outp_{$case}) v(outn_{$case}) v(ip_{$case}) v(in_{$case}) v(cmgate_{$case})
   save i(vdp_{$case}) i(vdn_{$case}) i(vcp_{$case})
-  let value = hold_{$case}
-  alter vhold_{$case} dc = $&value
-end
-op
-foreach case $cases
   let last_hold_{$case} = hold_{$case}
-  let last_error_{$case} = (v(outp_{$case}) + v(outn_{$case})) / 2 - target_{$case}
-  let hold_{$case} = hold_{$case} + 1m
   let value = hold_{$case}
   alter vhold_{$case} dc = $&value
 end
