@@ -140,7 +140,8 @@ def merge(text, name, ports):
         values = "".join(f" {key}={value}" for key, value in params.items())
         out.append(f"X{index} " + " ".join(nodes) + f" {model}{values}")
         index += 1
-    for number_, (first, second, value) in enumerate(parasitics):
+    # Magic lists the wiring capacitors in no fixed order from run to run
+    for number_, (first, second, value) in enumerate(sorted(parasitics)):
         out.append(f"C{number_} {first} {second} {value}")
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"

@@ -82,9 +82,9 @@ def test_ports_follow_the_schematic_and_dummies_are_dropped():
     body = f"""X0 a b vss vss {NFET} ad=1 pd=4 as=1 ps=4 w=2 l=1
 X1 a b sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X2 vss vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
-C0 a b 1.5f
+C0 b vss 2.5f $ **FLOATING
 C1 a vss 0
-C2 b vss 2.5f $ **FLOATING"""
+C2 a b 1.5f"""
     text = merge_fingers.merge(netlist(body, "vss b a"), "cell", ["a", "b", "vss"])
     assert text.splitlines()[0] == ".subckt cell a b vss"
     assert len(devices(text)) == 2
