@@ -25,9 +25,9 @@ xcapture clkb bitout captured vddio 0 host_capture
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(en) v(bitout) i(vsupply)
+save v(clk) v(en) v(bitout) i(vsupply) v(xdut.rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 run
-wrdata wake_fast.dat v(clk) v(en) v(bitout) i(vsupply)
+wrdata wake_fast.dat v(clk) v(en) v(bitout) i(vsupply) v(xdut.rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .endc
 
 .end

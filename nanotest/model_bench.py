@@ -1,0 +1,105 @@
+"""Model parameters from block simulations at the corner in force, and the SNDR of each mode.
+
+Run by signoff as a command bench. Every parameter and figure is printed as name = value.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from nanotest import blocks, model, spectrum
+
+SEEDS = (1, 2, 3, 4)
+GAP = 10e-9
+
+
+def decks(work, header, netlist):
+    made = {}
+    for fast, mode in ((True, "fast"), (False, "slow")):
+        made[f"ota_{mode}"] = blocks.write_deck("ota", work / f"ota_{mode}", header, netlist, {"fast_mode": int(fast)})
+        made[f"step_{mode}"] = blocks.write_deck("step", work / f"step_{mode}", header, netlist,
+                                                 {"fast_mode": int(fast), "window": f"{blocks.STEP_WINDOW[fast] * 1e9:g}n"})
+    made["cycles"] = blocks.write_deck("cycles", work / "cycles", header, netlist)
+    made["comparator"] = blocks.write_deck("comparator", work / "comparator", header, netlist)
+    made["capacitors"] = blocks.write_deck("capacitors", work / "capacitors", header, netlist)
+    return made
+
+
+def parameters(work, vref):
+    """Every block figure, by name."""
+    found = {}
+    found.update(blocks.capacitors(work / "capacitors"))
+    for fast, mode in ((True, "fast"), (False, "slow")):
+        for name, value in blocks.ota(work / f"ota_{mode}", fast).items():
+            found[f"{mode}_{name}"] = value
+        sizes, times = blocks.step_times(work / f"step_{mode}", fast)
+        for label, size, time in zip(("test", "half", "peak"), sizes, times):
+            found[f"{mode}_step_{label}_v"] = size
+            found[f"{mode}_step_{label}_ns"] = time * 1e9
+        slew_rate, time_constant = model.fit_settling(sizes, times)
+        found[f"{mode}_slew_v_per_us"] = slew_rate * 1e-6
+        found[f"{mode}_time_constant_ns"] = time_constant * 1e9
+        for label, size in zip(("test", "half", "peak"), sizes):
+            found[f"{mode}_model_{label}_ns"] = model.settling_ns(size, slew_rate, time_constant)
+    cycle = blocks.cycles(work / "cycles", vref)
+    found["a1"] = cycle["a1"]
+    found["input_error_mv"] = cycle["input_error_v"] * 1e3
+    found["summing_charge_fc"] = (cycle["input_error_v"] - found["fast_ota1_offset_mv"] * 1e-3) * found["cs1_pf"] * 1e3
+    found["stimulus_gain"] = cycle["stimulus_gain"]
+    comparator = blocks.comparator(work / "comparator")
+    found["comparator_offset_mv"] = comparator["offset_mv"]
+    found["comparator_hysteresis_mv"] = comparator["hysteresis_mv"]
+    return found
+
+
+def loop(found, fast, vref, temperature, seed=1):
+    mode = "fast" if fast else "slow"
+    period = model.FAST_PERIOD if fast else model.SLOW_PERIOD
+    time_constant = found[f"{mode}_time_constant_ns"] * 1e-9
+    thermal = model.sampled_ota_noise((found[f"{mode}_ota1_white_nv"] * 1e-9) ** 2, time_constant)
+    sampling = model.kt_over_c_noise(found["cs1_pf"] * 1e-12, temperature)
+    return model.Loop(
+        vref=vref,
+        period=period,
+        gain1=10 ** (found[f"{mode}_ota1_gain_db"] / 20),
+        gain2=10 ** (found[f"{mode}_ota2_gain_db"] / 20),
+        range1=found[f"{mode}_ota1_range_v"],
+        range2=found[f"{mode}_ota2_range_v"],
+        slew_rate=found[f"{mode}_slew_v_per_us"] * 1e6,
+        time_constant=time_constant,
+        settling_time=period / 2 - GAP,
+        input_error=found["input_error_mv"] * 1e-3,
+        comparator_offset=found["comparator_offset_mv"] * 1e-3,
+        hysteresis=max(found["comparator_hysteresis_mv"], 0.0) * 1e-3,
+        stimulus_gain=found["stimulus_gain"] if math.isfinite(found["stimulus_gain"]) else 1.0,
+        white_noise=math.hypot(thermal, sampling),
+        flicker=found[f"{mode}_ota1_flicker_v2"],
+        seed=seed,
+    )
+
+
+def main():
+    try:
+        vref = blocks.environment("vref")
+        temperature = blocks.environment("temp")
+        work = Path(os.environ.get("SIGNOFF_DIR", ".")) / "blocks"
+        made = decks(work, blocks.header_text(), blocks.netlist_path())
+        blocks.simulate_all(made.values())
+        found = parameters(work, vref)
+    except (blocks.SimulationError, blocks.ParseError, ValueError, OSError) as failure:
+        print(f"model bench: {failure}", file=sys.stderr)
+        return 1
+
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    for fast, mode in ((True, "fast"), (False, "slow")):
+        base = loop(found, fast, vref, temperature)
+        print(f"{mode}_white_noise_uv = {base.white_noise * 1e6:.6g}")
+        figures = [model.sndr_db(loop(found, fast, vref, temperature, seed)) for seed in SEEDS]
+        print(f"sndr_{mode}_db = {spectrum.worst(figures):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
