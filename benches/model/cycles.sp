@@ -25,10 +25,8 @@ xpins clk clkb en fast test_unused vddio 0 host_pins period={period} t_enable=20
 vbit bit_ideal 0 pulse(0 {vdd} {30n} 2n 2n {period - 2n} {2 * period})
 vrun run_ideal 0 pwl(0 {vdd} {t_pair} {vdd} {t_pair + 2n} 0)
 vpair pair_ideal 0 pwl(0 0 {t_pair} 0 {t_pair + 2n} {vdd} {t_pair + 2 * period} {vdd} {t_pair + 2 * period + 2n} 0)
-xbit bit_ideal bit_free vddio 0 host_driver
-xrun run_ideal run vddio 0 host_driver
-xpair pair_ideal pair vddio 0 host_driver
-xgate run bit_free pair 0 0 vddio vddio y sky130_fd_sc_hd__a21o_1
+bgate y_ideal 0 v = v(bit_ideal) * v(run_ideal) / {vdd} + v(pair_ideal)
+xbit y_ideal y vddio 0 host_driver
 vtest test_ideal 0 pwl(0 0 {t_test} 0 {t_test + 2n} {vdd})
 xtest test_ideal test vddio 0 host_driver
 
