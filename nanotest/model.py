@@ -118,7 +118,7 @@ def input_noise(loop, length):
         frequency = np.fft.rfftfreq(length, loop.period)
         density = np.zeros_like(frequency)
         density[1:] = loop.flicker / frequency[1:]
-        scale = np.sqrt(density * length / (2 * loop.period))
+        scale = np.sqrt(density * length / (4 * loop.period))
         bins = scale * (generator.normal(size=frequency.size) + 1j * generator.normal(size=frequency.size))
         noise += np.fft.irfft(bins, length)
     return noise
