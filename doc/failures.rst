@@ -137,3 +137,33 @@ is low, and the off regular-Vt PMOS of the output drivers of p1, p2, p1e and rst
 52 nA each. These 13 PMOS are now pfet_01v8_hvt, as in the kit's cells, and powerdown at
 ff_hot reads 0.027 uA again. clockgen_timing moved each phase gap by less than 0.13 ns at
 every corner (at ff_hot the gap from p2p off to p1e on grew from 2.17 to 2.22 ns).
+
+Operating point of the OTA block simulation for the model
+---------------------------------------------------------
+
+The first deck for the model's OTA figures held open-loop copies of both OTAs beside the
+closed-loop ones, with the common-mode gate at a fixed 0.6 V. The operating point of the
+whole deck failed (gmin and source stepping, then "timestep too small"), and a later dc
+sweep that started with the outputs in saturation took 33 s for 320 points. Each OTA now
+has one copy with its outputs tied back through inductors at dc, the common-mode gate is
+trimmed by secant steps until the output common mode sits at vcm, and the output range
+comes from sweeps that start at the operating point and walk outwards, with an injection
+source and its mirror on both inputs so that the input common mode follows the output's.
+The deck takes 12 to 16 s.
+
+Kit cells missing from the wake-up run's netlist
+------------------------------------------------
+
+The first deck for the charge per cycle formed the loop bit with an a21o_1. In the post of
+wake_fast the deck stopped with "unknown subckt", because signoff gives a deck bench only
+the kit cells that its own deck and cells use. The bit is now formed by a source on the
+host side and driven through the host's buf_2, and the block decks use no kit cell that the
+modulator and its host do not use.
+
+Flicker noise at twice its density
+----------------------------------
+
+The model shaped its 1/f noise in frequency with a complex normal draw whose two parts each
+had the full scale of the density, so its power was twice the density from .noise. A test
+that integrates the record's spectrum over 1 to 10 kHz against K ln 10 caught it, and the
+scale is now the square root of S N / (4 T).
