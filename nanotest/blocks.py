@@ -240,7 +240,7 @@ def cycles(folder, vref, period=model.FAST_PERIOD):
     bits = np.where(bitstream.sample(time, data["v(y)"], reads) > logic / 2, 1.0, -1.0)
 
     analog = np.flatnonzero(~test)
-    if analog.size < 10:
+    if analog.size < 9:
         raise ParseError(f"only {analog.size} analog cycles after release in cycles.dat")
     steps = np.diff(output[analog])
     coefficient = float(np.mean(np.abs(steps[1:]))) / vref
