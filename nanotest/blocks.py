@@ -169,7 +169,7 @@ def noise_density(folder):
     return white, flicker
 
 
-def ota(folder, fast=True):
+def ota(folder):
     """DC gains, OTA1 offset, output ranges and noise of both OTAs in one mode."""
     log = (Path(folder) / "ota.log").read_text(errors="replace")
     found = values(log, ["ota1_gain_db", "ota2_gain_db", "ota1_offset_mv", "ota2_offset_mv", "ota1_cm_error_mv", "ota2_cm_error_mv"])

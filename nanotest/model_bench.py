@@ -31,7 +31,7 @@ def parameters(work, vref):
     found = {}
     found.update(blocks.capacitors(work / "capacitors"))
     for fast, mode in ((True, "fast"), (False, "slow")):
-        for name, value in blocks.ota(work / f"ota_{mode}", fast).items():
+        for name, value in blocks.ota(work / f"ota_{mode}").items():
             found[f"{mode}_{name}"] = value
         sizes, times = blocks.step_times(work / f"step_{mode}", fast)
         for label, size, time in zip(("test", "half", "peak"), sizes, times):

@@ -153,3 +153,49 @@ def test_output_range_needs_both_sweeps(tmp_path):
     write_range(tmp_path, "up", 0.6)
     with pytest.raises(blocks.ParseError):
         blocks.output_range(tmp_path, 1)
+
+
+def wake_table(path, bits, release_cycle=8, period=model.FAST_PERIOD, vdd=1.8, cycles=300):
+    """A wrdata table of clk, en, rst and bitout with the given bits from the cycle of release."""
+    rises = np.arange(cycles) * period
+    times, clock, reset, output = [], [], [], []
+    for k, rise in enumerate(rises):
+        bit = bits[k - release_cycle] if k >= release_cycle else 0
+        for offset, level in ((0, 0), (1e-9, 1), (5e-9, 1), (6e-9, 1), (30e-9, 1), (period / 2, 1),
+                              (period / 2 + 1e-9, 0), (period - 1e-9, 0)):
+            times.append(rise + offset)
+            clock.append(level * vdd)
+            reset.append(vdd if k < release_cycle or (k == release_cycle and offset < 6e-9) else 0.0)
+            previous = bits[k - 1 - release_cycle] if k - 1 >= release_cycle else 0
+            output.append(vdd * (bit if offset >= 30e-9 else previous))
+    times = np.array(times)
+    enable = np.where(times >= 201e-9, vdd, 0.0)
+    lines = [" time v(clk) v(en) v(bitout) v(xdut.rst)"]
+    lines += [f" {t:.12e} {c} {e} {o} {r}" for t, c, e, o, r in zip(times, clock, enable, output, reset)]
+    path.write_text("\n".join(lines) + "\n")
+    return bitstream.read_table(path)
+
+
+def test_agreement_of_the_model_with_itself_and_with_another_input(tmp_path):
+    from nanotest import agreement
+
+    loop = model.Loop(input_error=2e-3)
+    bits = model.run(loop, np.full(300, 0.3), noise=False) > 0
+    table = wake_table(tmp_path / "wake.dat", bits)
+    transistors, behaviour, difference = agreement.agreement(table, 1.8, VREF, 0.3, 10e-6, loop)
+    assert difference == 0
+    assert transistors == pytest.approx(0.302, abs=2 * QUANTUM)
+
+    _, _, difference = agreement.agreement(table, 1.8, VREF, 0.3, 10e-6, model.Loop())
+    assert difference == pytest.approx(100 * 2e-3 / 1.6, abs=100 * 2 * QUANTUM / 1.6)
+
+    late = wake_table(tmp_path / "late.dat", bits, release_cycle=9)
+    assert agreement.agreement(late, 1.8, VREF, 0.3, 10e-6, loop)[2] == 0
+
+
+def test_agreement_needs_the_release(tmp_path):
+    from nanotest import agreement
+
+    table = wake_table(tmp_path / "wake.dat", np.ones(300, dtype=bool), release_cycle=400)
+    with pytest.raises(bitstream.BenchDataError):
+        agreement.agreement(table, 1.8, VREF, 0.3, 10e-6, model.Loop())
