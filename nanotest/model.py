@@ -100,7 +100,7 @@ def fit_settling(steps, times, tolerance=1e-3):
     times = np.asarray(times, dtype=float)
     if steps.size < 2 or steps.size != times.size or not np.all(np.isfinite(times)) or np.any(times <= 0):
         raise ValueError(f"settling times {times} do not fit steps {steps}")
-    slew_rate, time_constant = np.meshgrid(np.geomspace(1e6, 1e10, 600), np.geomspace(0.2e-9, 500e-9, 600))
+    slew_rate, time_constant = np.meshgrid(np.geomspace(1e5, 1e10, 700), np.geomspace(0.2e-9, 1e-6, 700))
     slew_rate, time_constant = slew_rate[..., None], time_constant[..., None]
     knee = slew_rate * time_constant
     slewing = np.maximum(steps - knee, 0) / slew_rate
