@@ -33,8 +33,9 @@ part that carries the test is not built yet and the item stands in the open list
        single outputs leave vcm by up to 0.57 V (v1) and 0.22 V (v2) inside a cycle,
        kicks included. The same run tracks the stimulus within 0.024 % FSR. An earlier
        run, before the settling fixes of D1 and D2 and the comparator latch capacitors,
-       read 0.62 and 0.72 vref and 1.42 % FSR. The model's clipping at each corner's OTA
-       range is pending with the model.
+       read 0.62 and 0.72 vref and 1.42 % FSR. The model clips v1 and v2 at each corner's
+       OTA range from the model bench (OTA1 0.64 V differential at ss_hot, 0.88 V at
+       ss_cold, fast mode); a test-mode model record is pending with the self-test logic.
    * - R2
      - The sinc3 residue overstates THD+N by 1.8 to 4.2 dB, because shaped quantization
        noise near the band edge is weighed wrongly and the fit removes stimulus noise
@@ -102,8 +103,9 @@ part that carries the test is not built yet and the item stands in the open list
        vcm nodes.
      - benches/switch_ron.sp, run outside CI at every corner (signoff sim of switch_ron):
        the worst transmission gate over 0.5 to 1.3 V is 1338 ohm at ss_cold and 377 ohm at
-       ff_hot, against 2 kohm. The agreement bench at -0.5 and +0.45 V is pending with
-       the model.
+       ff_hot, against 2 kohm. The agreement is measured in the post of every wake_fast
+       run, at the five inputs from -0.7 to +0.7 V; outside CI it read 0.012 % FSR at tt
+       (0.3 V), 0.061 % at ff_hot (-0.7 V) and 0.037 % at ss_hot (+0.7 V).
    * - R10
      - A settle figure from kind models would come from an unchecked layout.
      - medium

@@ -167,3 +167,12 @@ The model shaped its 1/f noise in frequency with a complex normal draw whose two
 had the full scale of the density, so its power was twice the density from .noise. A test
 that integrates the record's spectrum over 1 to 10 kHz against K ln 10 caught it, and the
 scale is now the square root of S N / (4 T).
+
+Slow-mode settling fit held at the edge of its range
+----------------------------------------------------
+
+The first search for the model's slew rate and time constant started at 1 V/us. In slow mode
+at ss_cold the best pair lies at 0.62 V/us, so the search stopped at its lower edge and the
+model's settling times missed the block's by up to 44 ns (420 against 464 ns for the
+test-mode step). The search now runs from 0.1 V/us and from 0.2 ns to 1 us, and the model
+reproduces the three steps within 3.4 ns at every corner in both modes.
