@@ -287,6 +287,100 @@ both benches again.
    track_stimulus judges (0.049 % FSR). Run: stimulus_tt at tt in the ``.ci/run`` of
    commit 5c7a38c.
 
+Behavioural model
+-----------------
+
+The SNDR rows are judged on a cycle-by-cycle model of the loop (nanotest/model.py) whose
+parameters come from short block simulations at the same corner (the model bench,
+nanotest/model_bench.py, with its decks in benches/model/). The first integrator comes from
+its extraction and the other cells from their schematics. Each integrator has the leak and
+gain error of its OTA's dc gain and clips at the differential output where that OTA's
+incremental gain has fallen to a tenth of its dc value. The first integrator's phase 2 slews
+at an effective rate and then settles with one time constant, fitted so that the model
+reproduces the settling times of the three bottom-plate steps of the settle bench (0.1 %,
+from a first integrator held in phase 2); the phase leaves half a cycle less 10 ns. The
+input carries the kT/C noise of Cs1 (4kT/Cs1 a cycle), OTA1's white noise sampled through
+the phase-2 loop (S/(4 tau)) and its 1/f noise, the comparator has its offset and
+hysteresis, and the dc error of the first integrator (OTA1's offset and the charge on the
+summing nodes) is an input offset. ngspice has no periodic noise analysis, so the OTA noise
+is an estimate from .noise at the operating point. Each mode runs 2^17 cycles of a -6 dBFS
+sine at 1 kHz with four noise seeds, and the worst SNDR is printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter, fast mode unless marked
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Cs1, Ci1 (pF)
+     - 1.000, 8.00
+     - 1.134, 9.07
+     - 1.134, 9.07
+     - 0.875, 7.00
+   * - OTA1, OTA2 dc gain (dB)
+     - 72.3, 71.8
+     - 72.4, 71.6
+     - 70.2, 71.6
+     - 71.4, 71.3
+   * - OTA1, OTA2 output range (V differential)
+     - 1.00, 1.24
+     - 0.88, 1.08
+     - 0.64, 0.92
+     - 1.00, 1.32
+   * - OTA1 white noise (nV/rtHz), flicker K (V^2)
+     - 20.6, 1.33e-11
+     - 19.1, 1.22e-11
+     - 24.2, 1.45e-11
+     - 21.4, 1.44e-11
+   * - settling of the 1.6, 0.8 and 1.2 V steps (ns)
+     - 89.9, 71.4, 80.4
+     - 138.2, 109.3, 127.6
+     - 112.7, 94.3, 103.7
+     - 66.1, 54.6, 59.9
+   * - effective slew rate (V/us), time constant (ns)
+     - 4.00, 9.40
+     - 2.52, 14.4
+     - 3.69, 13.1
+     - 6.04, 7.46
+   * - slow mode: slew rate (V/us), time constant (ns)
+     - 1.02, 27.8
+     - 0.62, 37.7
+     - 0.89, 33.8
+     - 1.54, 21.3
+   * - dc error at the input (mV), charge on the summing nodes (fC)
+     - 0.250, 0.250
+     - 0.025, 0.029
+     - 0.311, 0.353
+     - 0.205, 0.180
+   * - comparator offset, hysteresis (mV)
+     - 0.017, 0.002
+     - 0.027, 0.003
+     - 0.024, 0.003
+     - 0.014, 0.002
+   * - stimulus charge over feedback charge
+     - 0.9992
+     - 1.0056
+     - 1.0004
+     - 0.9987
+   * - sndr_fast, sndr_slow (dB)
+     - 81.8, 81.5
+     - 82.4, 82.1
+     - 81.3, 81.1
+     - 80.5, 79.7
+
+The settle bench reads 69.8, 87.6 and 78.3 ns at tt for the same steps, so the model bench's
+short steps lie within 4.5 ns of it at every corner. OTA1's offset is below 1 nV at the
+nominal corners, where the dc error is the charge on the summing nodes.
+
+The agreement with the transistors is measured in the post of every wake_fast run: short
+block simulations at the run's corner give the OTA gains, the dc error and the comparator's
+offset and hysteresis, and the model, noise off, starts from a zero state at the run's
+release of the integrators. Runs outside CI on this version: 0.012 % FSR at tt and 0.3 V,
+0.061 % at ff_hot and -0.7 V, 0.037 % at ss_hot and +0.7 V (limit 0.5 %). The block
+simulations of a mismatch sample draw their own mismatch, not the whole modulator's.
+
 Area
 ----
 
