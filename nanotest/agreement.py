@@ -21,7 +21,7 @@ def dc_parameters(work, header, netlist):
     made = [
         blocks.write_deck("ota", work / "ota", header, netlist, {"fast_mode": 1, "full": 0}),
         blocks.write_deck("cycles", work / "cycles", header, netlist, {"analog_cycles": 17, "test_cycles": 0}),
-        blocks.write_deck("comparator", work / "comparator", header, netlist),
+        blocks.write_deck("comparator", work / "comparator", header, netlist, {"cycles": 16}),
     ]
     blocks.simulate_all(made)
     gains = blocks.ota(work / "ota")
