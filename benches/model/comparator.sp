@@ -52,14 +52,14 @@ set finish = "$&level"
 let fine = 2.5m
 let step = 2 * fine / cycles
 
-* coarse threshold, rising ramp of 2.5 mV a cycle
+* coarse threshold, a rising ramp of 80 mV over the cycles
 tran 1n $turn 0 20n
 meas tran coarse find v(sig) when v(q) = $half rise = 1 > /dev/null
 * centre the fine ramp half a coarse step below the crossing
 let level = coarse - 40m / cycles
 set coarse = "$&level"
 
-* fine ramp of 0.16 mV a cycle, up and back down
+* fine ramp of 5 mV over the cycles, up and back down
 * the threshold lies within one step below the up crossing and above the down crossing
 alter vspan dc = $&fine
 alter voffset dc = $coarse
