@@ -15,17 +15,17 @@ vfast fast_ideal 0 {fast_mode * vdd}
 xfast fast_ideal fast vdd 0 host_driver
 xreference refp refn vcm 0 host_reference
 
-* ties and loads of the phase-2 network: p2 on, p1 off, integrator not reset
+* common-mode feedback switches held in phase 2
 vp2 p2 0 {vdd}
 vp1 p1 0 0
 
 * each output tied back to the opposite input through 1 uH at dc and 1 TH in the ac and noise
 * runs, where 1 F holds the far end of each tie at ground. The injection source and its mirror
 * split the input between both sides, so that the input common mode stays at the output's
-* while the dc sweep drives the outputs apart. The sense and gate nodes of the common-mode loop are held from
-* one source, which is trimmed until the output common mode sits at vcm.
+* while the dc sweep drives the outputs apart. The sense and gate nodes of the common-mode
+* loop are held from one source, which is trimmed until the output common mode sits at vcm.
 xbias_loop vdd 0 en fast ib_a ib_b bias
-xa vdd 0 ib_a en inp_a inn_a outp_a outn_a vcm p1 0 p2 0 0 hold_a hold_a ota
+xa vdd 0 ib_a en inp_a inn_a outp_a outn_a vcm p1 vdd p2 0 0 hold_a hold_a ota
 la outp_a tie_a 1u
 vinject_a inn_a tie_a dc 0 ac 1
 lb_a outn_a tie2_a 1u
@@ -36,7 +36,7 @@ cwire_outp_a outp_a 0 40f
 cwire_outn_a outn_a 0 40f
 vhold_a hold_a 0 0.6
 
-xb vdd 0 ib_b en inp_b inn_b outp_b outn_b vcm p1 0 p2 0 0 hold_b hold_b ota
+xb vdd 0 ib_b en inp_b inn_b outp_b outn_b vcm p1 vdd p2 0 0 hold_b hold_b ota
 lb outp_b tie_b 1u
 vinject_b inn_b tie_b dc 0 ac 1
 lb_b outn_b tie2_b 1u
