@@ -378,7 +378,8 @@ The agreement with the transistors is measured in the post of every wake_fast ru
 block simulations at the run's corner give the OTA gains, the dc error and the comparator's
 offset and hysteresis, and the model, noise off, starts from a zero state at the run's
 release of the integrators. Runs outside CI on this version: 0.012 % FSR at tt and 0.3 V,
-0.061 % at ff_hot and -0.7 V, 0.037 % at ss_hot and +0.7 V (limit 0.5 %). The block
+0.061 % at ff_hot and -0.7 V, 0.037 % at ss_hot and +0.7 V and 0 at ss_cold and -0.25 V
+(limit 0.5 %). The post takes about 35 s of CPU time a run. The block
 simulations of a mismatch sample draw their own mismatch, not the whole modulator's.
 
 Area

@@ -105,7 +105,8 @@ part that carries the test is not built yet and the item stands in the open list
        the worst transmission gate over 0.5 to 1.3 V is 1338 ohm at ss_cold and 377 ohm at
        ff_hot, against 2 kohm. The agreement is measured in the post of every wake_fast
        run, at the five inputs from -0.7 to +0.7 V; outside CI it read 0.012 % FSR at tt
-       (0.3 V), 0.061 % at ff_hot (-0.7 V) and 0.037 % at ss_hot (+0.7 V).
+       (0.3 V), 0.061 % at ff_hot (-0.7 V), 0.037 % at ss_hot (+0.7 V) and 0 at ss_cold
+       (-0.25 V).
    * - R10
      - A settle figure from kind models would come from an unchecked layout.
      - medium
