@@ -189,3 +189,42 @@ output common mode: a target of 1 uV lies below the accuracy of one operating po
 secant steps diverged once the bench stopped at convergence. The bench now takes 51 CPU
 seconds at tt and 68 at ss_cold, and every figure moved by less than 0.01 dB and 0.02
 degrees at both corners.
+
+Operating point of the OTA block simulation for the model
+---------------------------------------------------------
+
+The first deck for the model's OTA figures held open-loop copies of both OTAs beside the
+closed-loop ones, with the common-mode gate at a fixed 0.6 V. The operating point of the
+whole deck failed (gmin and source stepping, then "timestep too small"), and a later dc
+sweep that started with the outputs in saturation took 33 s for 320 points. Each OTA now
+has one copy with its outputs tied back through inductors at dc, the common-mode gate is
+trimmed by secant steps until the output common mode sits at vcm, and the output range
+comes from sweeps that start at the operating point and walk outwards, with an injection
+source and its mirror on both inputs so that the input common mode follows the output's.
+The deck takes 12 to 16 s.
+
+Kit cells missing from the wake-up run's netlist
+------------------------------------------------
+
+The first deck for the charge per cycle formed the loop bit with an a21o_1. In the post of
+wake_fast the deck stopped with "unknown subckt", because signoff gives a deck bench only
+the kit cells that its own deck and cells use. The bit is now formed by a source on the
+host side and driven through the host's buf_2, and the block decks use no kit cell that the
+modulator and its host do not use.
+
+Flicker noise at twice its density
+----------------------------------
+
+The model shaped its 1/f noise in frequency with a complex normal draw whose two parts each
+had the full scale of the density, so its power was twice the density from .noise. A test
+that integrates the record's spectrum over 1 to 10 kHz against K ln 10 caught it, and the
+scale is now the square root of S N / (4 T).
+
+Slow-mode settling fit held at the edge of its range
+----------------------------------------------------
+
+The first search for the model's slew rate and time constant started at 1 V/us. In slow mode
+at ss_cold the best pair lies at 0.62 V/us, so the search stopped at its lower edge and the
+model's settling times missed the block's by up to 44 ns (420 against 464 ns for the
+test-mode step). The search now runs from 0.1 V/us and from 0.2 ns to 1 us, and the model
+reproduces the three steps within 3.4 ns at every corner in both modes.
