@@ -23,15 +23,9 @@ T {too, so no memory of the} -688 -238 0 0 0.2 0.2 {}
 T {last decision} -688 -224 0 0 0.2 0.2 {}
 T {as Mrdp} 688 -252 0 1 0.2 0.2 {}
 T {no evaluation while disabled} -680 330 0 0 0.2 0.2 {}
-T {inv_2: tail and four} -460 310 0 0 0.2 0.2 {}
-T {precharge gates} -460 324 0 0 0.2 0.2 {}
 T {buffers keep the latch state} 960 -210 0 0 0.2 0.2 {}
 T {off the strongarm nodes} 960 -196 0 0 0.2 0.2 {}
-T {third input tied high} 1140 -190 0 0 0.2 0.2 {}
-T {to match the reset side} 1140 -176 0 0 0.2 0.2 {}
 T {enable low forces q = 0} 1140 150 0 0 0.2 0.2 {}
-T {inv_2: flip-flop and clock} 1340 150 0 0 0.2 0.2 {}
-T {generator load} 1340 164 0 0 0.2 0.2 {}
 N -1160 -360 -700 -360 {lab=vdd}
 N -1160 400 0 400 {lab=vss}
 N -200 -310 -200 -360 {lab=vdd}
@@ -133,8 +127,6 @@ C {devices/ipin.sym} -960 260 0 0 {name=p5 lab=clk}
 C {devices/ipin.sym} -960 300 0 0 {name=p6 lab=en}
 C {devices/opin.sym} 1440 100 0 0 {name=p7 lab=q}
 C {devices/opin.sym} 1440 -100 0 0 {name=p8 lab=qb}
-C {sky130_stdcells/nand2_1.sym} -620 280 0 0 {name=xclkn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/inv_2.sym} -420 280 0 0 {name=xclki VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_fd_pr/nfet_01v8.sym} -20 280 0 0 {name=Mtail
 L=0.15
 W=4
@@ -289,12 +281,535 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_stdcells/buf_1.sym} 1000 -140 0 0 {name=xsetb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/buf_1.sym} 1000 60 0 0 {name=xresetb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/nand3_1.sym} 1200 -100 0 0 {name=xset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/nand3_1.sym} 1200 100 0 0 {name=xreset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/inv_2.sym} 1380 100 0 0 {name=xq VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/inv_2.sym} 1380 -100 0 0 {name=xqb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -680 260 0 0 {name=lg1 lab=clk}
+C {devices/lab_pin.sym} -680 300 0 0 {name=lg2 lab=en}
+C {devices/lab_pin.sym} -560 280 0 0 {name=lg3 lab=clkn}
+C {devices/lab_pin.sym} -460 280 0 0 {name=lg4 lab=clkn}
+C {devices/lab_pin.sym} -380 280 0 0 {name=lg5 lab=clki}
+C {devices/lab_pin.sym} 960 -140 0 0 {name=lg6 lab=latch_p}
+C {devices/lab_pin.sym} 1040 -140 0 0 {name=lg7 lab=setb}
+C {devices/lab_pin.sym} 960 60 0 0 {name=lg8 lab=latch_n}
+C {devices/lab_pin.sym} 1040 60 0 0 {name=lg9 lab=resetb}
+C {devices/lab_pin.sym} 1140 -140 0 0 {name=lg10 lab=setb}
+C {devices/lab_pin.sym} 1140 -100 0 0 {name=lg11 lab=stateb}
+C {devices/lab_pin.sym} 1260 -100 0 0 {name=lg12 lab=state}
+C {devices/lab_pin.sym} 1140 60 0 0 {name=lg13 lab=resetb}
+C {devices/lab_pin.sym} 1140 100 0 0 {name=lg14 lab=state}
+C {devices/lab_pin.sym} 1260 100 0 0 {name=lg15 lab=stateb}
+C {devices/lab_pin.sym} 1340 100 0 0 {name=lg16 lab=stateb}
+C {devices/lab_pin.sym} 1420 100 0 0 {name=lg17 lab=q}
+C {devices/lab_pin.sym} 1340 -100 0 0 {name=lg18 lab=state}
+C {devices/lab_pin.sym} 1420 -100 0 0 {name=lg19 lab=qb}
+T {clock gate, kit nand2_1 sizes (0.65/1); no evaluation while disabled} -820 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -800 700 0 0 {name=MPclkna
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -820 700 0 0 {name=lg20 lab=clk}
+C {devices/lab_pin.sym} -780 670 0 1 {name=lg21 lab=vdd}
+C {devices/lab_pin.sym} -780 730 0 1 {name=lg22 lab=clkn}
+C {devices/lab_pin.sym} -780 700 0 1 {name=lg23 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -640 700 0 0 {name=MPclknb
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -660 700 0 0 {name=lg24 lab=en}
+C {devices/lab_pin.sym} -620 670 0 1 {name=lg25 lab=vdd}
+C {devices/lab_pin.sym} -620 730 0 1 {name=lg26 lab=clkn}
+C {devices/lab_pin.sym} -620 700 0 1 {name=lg27 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -480 700 0 0 {name=MNclkna
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -500 700 0 0 {name=lg28 lab=clk}
+C {devices/lab_pin.sym} -460 670 0 1 {name=lg29 lab=clkn}
+C {devices/lab_pin.sym} -460 730 0 1 {name=lg30 lab=clkn_stack}
+C {devices/lab_pin.sym} -460 700 0 1 {name=lg31 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -320 700 0 0 {name=MNclknb
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -340 700 0 0 {name=lg32 lab=en}
+C {devices/lab_pin.sym} -300 670 0 1 {name=lg33 lab=clkn_stack}
+C {devices/lab_pin.sym} -300 730 0 1 {name=lg34 lab=vss}
+C {devices/lab_pin.sym} -300 700 0 1 {name=lg35 lab=vss}
+T {1.3/2, 2 fingers each (kit inv_2):} -180 560 0 0 0.2 0.2 {}
+T {tail and four precharge gates} -180 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -160 700 0 0 {name=MPclki
+L=0.15
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 700 0 0 {name=lg36 lab=clkn}
+C {devices/lab_pin.sym} -140 670 0 1 {name=lg37 lab=vdd}
+C {devices/lab_pin.sym} -140 730 0 1 {name=lg38 lab=clki}
+C {devices/lab_pin.sym} -140 700 0 1 {name=lg39 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNclki
+L=0.15
+W=1.3
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 700 0 0 {name=lg40 lab=clkn}
+C {devices/lab_pin.sym} 20 670 0 1 {name=lg41 lab=clki}
+C {devices/lab_pin.sym} 20 730 0 1 {name=lg42 lab=vss}
+C {devices/lab_pin.sym} 20 700 0 1 {name=lg43 lab=vss}
+T {buffers keep the latch off the strongarm nodes, kit buf_1 sizes (0.52/0.79)} -820 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -800 1100 0 0 {name=MPlatch_pb
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -820 1100 0 0 {name=lg44 lab=latch_p}
+C {devices/lab_pin.sym} -780 1070 0 1 {name=lg45 lab=vdd}
+C {devices/lab_pin.sym} -780 1130 0 1 {name=lg46 lab=latch_pb}
+C {devices/lab_pin.sym} -780 1100 0 1 {name=lg47 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -640 1100 0 0 {name=MNlatch_pb
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -660 1100 0 0 {name=lg48 lab=latch_p}
+C {devices/lab_pin.sym} -620 1070 0 1 {name=lg49 lab=latch_pb}
+C {devices/lab_pin.sym} -620 1130 0 1 {name=lg50 lab=vss}
+C {devices/lab_pin.sym} -620 1100 0 1 {name=lg51 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -480 1100 0 0 {name=MPsetdrive
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -500 1100 0 0 {name=lg52 lab=latch_pb}
+C {devices/lab_pin.sym} -460 1070 0 1 {name=lg53 lab=vdd}
+C {devices/lab_pin.sym} -460 1130 0 1 {name=lg54 lab=setb}
+C {devices/lab_pin.sym} -460 1100 0 1 {name=lg55 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -320 1100 0 0 {name=MNsetdrive
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -340 1100 0 0 {name=lg56 lab=latch_pb}
+C {devices/lab_pin.sym} -300 1070 0 1 {name=lg57 lab=setb}
+C {devices/lab_pin.sym} -300 1130 0 1 {name=lg58 lab=vss}
+C {devices/lab_pin.sym} -300 1100 0 1 {name=lg59 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -160 1100 0 0 {name=MPlatch_nb
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 1100 0 0 {name=lg60 lab=latch_n}
+C {devices/lab_pin.sym} -140 1070 0 1 {name=lg61 lab=vdd}
+C {devices/lab_pin.sym} -140 1130 0 1 {name=lg62 lab=latch_nb}
+C {devices/lab_pin.sym} -140 1100 0 1 {name=lg63 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNlatch_nb
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=lg64 lab=latch_n}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=lg65 lab=latch_nb}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=lg66 lab=vss}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=lg67 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 160 1100 0 0 {name=MPresetdrive
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 1100 0 0 {name=lg68 lab=latch_nb}
+C {devices/lab_pin.sym} 180 1070 0 1 {name=lg69 lab=vdd}
+C {devices/lab_pin.sym} 180 1130 0 1 {name=lg70 lab=resetb}
+C {devices/lab_pin.sym} 180 1100 0 1 {name=lg71 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1100 0 0 {name=MNresetdrive
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 1100 0 0 {name=lg72 lab=latch_nb}
+C {devices/lab_pin.sym} 340 1070 0 1 {name=lg73 lab=resetb}
+C {devices/lab_pin.sym} 340 1130 0 1 {name=lg74 lab=vss}
+C {devices/lab_pin.sym} 340 1100 0 1 {name=lg75 lab=vss}
+T {output latch, kit nand sizes (0.65/1); en low forces q = 0} -820 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -800 1500 0 0 {name=MPseta
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -820 1500 0 0 {name=lg76 lab=setb}
+C {devices/lab_pin.sym} -780 1470 0 1 {name=lg77 lab=vdd}
+C {devices/lab_pin.sym} -780 1530 0 1 {name=lg78 lab=state}
+C {devices/lab_pin.sym} -780 1500 0 1 {name=lg79 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -640 1500 0 0 {name=MPsetb
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -660 1500 0 0 {name=lg80 lab=stateb}
+C {devices/lab_pin.sym} -620 1470 0 1 {name=lg81 lab=vdd}
+C {devices/lab_pin.sym} -620 1530 0 1 {name=lg82 lab=state}
+C {devices/lab_pin.sym} -620 1500 0 1 {name=lg83 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -480 1500 0 0 {name=MNseta
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -500 1500 0 0 {name=lg84 lab=setb}
+C {devices/lab_pin.sym} -460 1470 0 1 {name=lg85 lab=state}
+C {devices/lab_pin.sym} -460 1530 0 1 {name=lg86 lab=set_stack}
+C {devices/lab_pin.sym} -460 1500 0 1 {name=lg87 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -320 1500 0 0 {name=MNsetb
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -340 1500 0 0 {name=lg88 lab=stateb}
+C {devices/lab_pin.sym} -300 1470 0 1 {name=lg89 lab=set_stack}
+C {devices/lab_pin.sym} -300 1530 0 1 {name=lg90 lab=vss}
+C {devices/lab_pin.sym} -300 1500 0 1 {name=lg91 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -160 1500 0 0 {name=MPreseta
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 1500 0 0 {name=lg92 lab=resetb}
+C {devices/lab_pin.sym} -140 1470 0 1 {name=lg93 lab=vdd}
+C {devices/lab_pin.sym} -140 1530 0 1 {name=lg94 lab=stateb}
+C {devices/lab_pin.sym} -140 1500 0 1 {name=lg95 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1500 0 0 {name=MPresetb
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=lg96 lab=state}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=lg97 lab=vdd}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=lg98 lab=stateb}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=lg99 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 160 1500 0 0 {name=MPresetc
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 1500 0 0 {name=lg100 lab=en}
+C {devices/lab_pin.sym} 180 1470 0 1 {name=lg101 lab=vdd}
+C {devices/lab_pin.sym} 180 1530 0 1 {name=lg102 lab=stateb}
+C {devices/lab_pin.sym} 180 1500 0 1 {name=lg103 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1500 0 0 {name=MNreseta
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 1500 0 0 {name=lg104 lab=resetb}
+C {devices/lab_pin.sym} 340 1470 0 1 {name=lg105 lab=stateb}
+C {devices/lab_pin.sym} 340 1530 0 1 {name=lg106 lab=reset_stack1}
+C {devices/lab_pin.sym} 340 1500 0 1 {name=lg107 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1500 0 0 {name=MNresetb
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 1500 0 0 {name=lg108 lab=state}
+C {devices/lab_pin.sym} 500 1470 0 1 {name=lg109 lab=reset_stack1}
+C {devices/lab_pin.sym} 500 1530 0 1 {name=lg110 lab=reset_stack2}
+C {devices/lab_pin.sym} 500 1500 0 1 {name=lg111 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1500 0 0 {name=MNresetc
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=lg112 lab=en}
+C {devices/lab_pin.sym} 660 1470 0 1 {name=lg113 lab=reset_stack2}
+C {devices/lab_pin.sym} 660 1530 0 1 {name=lg114 lab=vss}
+C {devices/lab_pin.sym} 660 1500 0 1 {name=lg115 lab=vss}
+T {1.3/2, 2 fingers each (kit inv_2): bitout drives the wire to the clock generator and the host} -820 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -800 1900 0 0 {name=MPq
+L=0.15
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -820 1900 0 0 {name=lg116 lab=stateb}
+C {devices/lab_pin.sym} -780 1870 0 1 {name=lg117 lab=vdd}
+C {devices/lab_pin.sym} -780 1930 0 1 {name=lg118 lab=q}
+C {devices/lab_pin.sym} -780 1900 0 1 {name=lg119 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -640 1900 0 0 {name=MNq
+L=0.15
+W=1.3
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -660 1900 0 0 {name=lg120 lab=stateb}
+C {devices/lab_pin.sym} -620 1870 0 1 {name=lg121 lab=q}
+C {devices/lab_pin.sym} -620 1930 0 1 {name=lg122 lab=vss}
+C {devices/lab_pin.sym} -620 1900 0 1 {name=lg123 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -480 1900 0 0 {name=MPqb
+L=0.15
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -500 1900 0 0 {name=lg124 lab=state}
+C {devices/lab_pin.sym} -460 1870 0 1 {name=lg125 lab=vdd}
+C {devices/lab_pin.sym} -460 1930 0 1 {name=lg126 lab=qb}
+C {devices/lab_pin.sym} -460 1900 0 1 {name=lg127 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -320 1900 0 0 {name=MNqb
+L=0.15
+W=1.3
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -340 1900 0 0 {name=lg128 lab=state}
+C {devices/lab_pin.sym} -300 1870 0 1 {name=lg129 lab=qb}
+C {devices/lab_pin.sym} -300 1930 0 1 {name=lg130 lab=vss}
+C {devices/lab_pin.sym} -300 1900 0 1 {name=lg131 lab=vss}
 C {devices/lab_pin.sym} -270 -280 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 270 -280 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -410 -280 0 1 {name=l3 sig_type=std_logic lab=vdd}
