@@ -100,11 +100,32 @@ Precharge count built from kit flip-flops
 
 The first precharge count used dfrtp_1 and dfrbp_1 flip-flops. At trtol 20 a chain of them
 miscounted or reset by itself, in isolation too, and in the modulator at ff_hot it never
-released the integrators; only reltol 1e-4 with trtol 1 counted right. The count is now a
-chain of 16 static o21a_1 set stages, clocked alternately by p2 and p1e, which releases the
+released the integrators; only reltol 1e-4 with trtol 1 counted right. The count then became
+a chain of 16 static o21a_1 set stages, clocked alternately by p2 and p1e, which releases the
 integrators at the eighth p1e rise after en. At trtol 20 that chain also set a stage one
 phase early now and then, when a time step spanned the gap between p2 and p1e; at trtol 3
 it released at the eighth cycle (2.93 us) in enable_start at tt.
+
+Precharge count that cost a quarter of every run
+------------------------------------------------
+
+The 16 o21a_1 stages held 128 of the modulator's 559 transistors, and a 20 us wake_fast run
+at tt took 85.6 s with them against 61.2 s with the count replaced by an ideal source.
+Clocking the stages through two and2 gates, so that they stopped switching after release,
+saved nothing, because ngspice evaluates every transistor in every Newton iteration whether
+it switches or not. A count of 4 cycles released at 1.37 us and left the second integrator's
+output common mode 502 mV from vcm at ss_cold, where the inner bias of OTA2 takes about
+1.5 us to slew, so the count keeps its 8 cycles.
+
+The count is now three static toggle stages of the project's own transistors, which count
+the falling edges of p2 while rst is high, and a latch (upper) that is set when the third
+stage first rises. ready rises when the third stage falls again, at the end of the eighth
+phase 2 after en, and rst falls with it. The stages' clock is p2 gated by rst, so it stays
+low after release and the count stops. rst now falls about 1 ns after p2 instead of 0.5 ns
+after p1e, in the gap between the phases of the same cycle (release 2.93 us after en at tt,
+as before). With the remaining kit gates of the clock generator and the comparator also
+drawn as transistors, the two cells went from 281 to 217 transistors, and a 20 us wake_fast
+run at tt took 65.9 s against 84.2 s for the previous netlist, run side by side.
 
 Comparator output latch flipped by the solver in phase 2
 --------------------------------------------------------
@@ -123,7 +144,9 @@ stretch at trtol 1 had no such change, nor did it with 10 fF on the latch nodes;
 whole 444 us run 10 fF left 5 such changes (0.513 % FSR), 10 fF on the latch and buffer
 nodes left 3 (0.488 %), and 30 fF left none (0.037 %). Each latch node now carries a 4 x 4 um
 MIM capacitor (about 35 fF), and the conversion figures count the changes of bitout while
-clk is low (phase2_bit_changes), which should be 0.
+clk is low (phase2_bit_changes), which should be 0. Once the latch and its buffers were drawn
+as transistors with junction areas, convert_slow at ff_hot without the two capacitors still
+gave 8 such changes and 0.861 % FSR, so they stay.
 
 Power-down current of the transistor clock generator
 ----------------------------------------------------
