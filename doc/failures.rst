@@ -124,7 +124,7 @@ phase 2 after en, and rst falls with it. The stages' clock is p2 gated by rst, s
 low after release and the count stops. rst now falls about 1 ns after p2 instead of 0.5 ns
 after p1e, in the gap between the phases of the same cycle (release 2.93 us after en at tt,
 as before). With the remaining kit gates of the clock generator and the comparator also
-drawn as transistors, the two cells went from 281 to 217 transistors, and a 20 us wake_fast
+drawn as transistors, the two cells went from 281 to 219 transistors, and a 20 us wake_fast
 run at tt took 65.9 s against 84.2 s for the previous netlist, run side by side.
 
 Comparator output latch flipped by the solver in phase 2
@@ -160,3 +160,12 @@ is low, and the off regular-Vt PMOS of the output drivers of p1, p2, p1e and rst
 52 nA each. These 13 PMOS are now pfet_01v8_hvt, as in the kit's cells, and powerdown at
 ff_hot reads 0.027 uA again. clockgen_timing moved each phase gap by less than 0.13 ns at
 every corner (at ff_hot the gap from p2p off to p1e on grew from 2.17 to 2.22 ns).
+
+Power-down current from the clock input
+---------------------------------------
+
+With the kit gates of the clock generator drawn as transistors with junction areas, powerdown
+at ff_hot rose from 0.027 uA to 0.036 uA. clk keeps running while en is low, and the
+inverter that made clkb swung its output, now with its junction capacitance, from the supply
+every cycle. clkb is now a nand2 of clk and en, which holds it high in power-down, and
+powerdown at ff_hot reads 0.007 uA. The phase gaps moved by less than 0.01 ns.
