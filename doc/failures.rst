@@ -168,4 +168,6 @@ With the kit gates of the clock generator drawn as transistors with junction are
 at ff_hot rose from 0.027 uA to 0.036 uA. clk keeps running while en is low, and the
 inverter that made clkb swung its output, now with its junction capacitance, from the supply
 every cycle. clkb is now a nand2 of clk and en, which holds it high in power-down, and
-powerdown at ff_hot reads 0.007 uA. The phase gaps moved by less than 0.01 ns.
+powerdown at ff_hot reads 0.009 uA. clk drives the transistor next to ground, so the node
+between the two NMOS is pulled low at every clk high and keeps no charge from before. The
+phase gaps moved by less than 0.01 ns.
