@@ -124,8 +124,9 @@ phase 2 after en, and rst falls with it. The stages' clock is p2 gated by rst, s
 low after release and the count stops. rst now falls about 1 ns after p2 instead of 0.5 ns
 after p1e, in the gap between the phases of the same cycle (release 2.93 us after en at tt,
 as before). With the remaining kit gates of the clock generator and the comparator also
-drawn as transistors, the two cells went from 281 to 219 transistors, and a 20 us wake_fast
-run at tt took 65.9 s against 84.2 s for the previous netlist, run side by side.
+drawn as transistors, the two cells went from 281 to 219 transistors and the modulator from
+3354 to 3016 circuit equations. A 20 us wake_fast run at tt took 64.0 s of analysis against
+74.7 s for the previous netlist, with the two run side by side.
 
 Comparator output latch flipped by the solver in phase 2
 --------------------------------------------------------
