@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 1340 100 0 0 {name=lg16 lab=stateb}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=lg17 lab=q}
 C {devices/lab_pin.sym} 1340 -100 0 0 {name=lg18 lab=state}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=lg19 lab=qb}
-T {clock gate, kit nand2_1 sizes (0.65/1); no evaluation while disabled} -820 560 0 0 0.2 0.2 {}
+T {clock gate, kit nand2_1 sizes (0.65/1): no evaluation while disabled} -820 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -800 700 0 0 {name=MPclkna
 L=0.15
 W=1
@@ -556,7 +556,7 @@ C {devices/lab_pin.sym} 300 1100 0 0 {name=lg72 lab=latch_nb}
 C {devices/lab_pin.sym} 340 1070 0 1 {name=lg73 lab=resetb}
 C {devices/lab_pin.sym} 340 1130 0 1 {name=lg74 lab=vss}
 C {devices/lab_pin.sym} 340 1100 0 1 {name=lg75 lab=vss}
-T {output latch, kit nand sizes (0.65/1); en low forces q = 0} -820 1360 0 0 0.2 0.2 {}
+T {output latch, kit nand sizes (0.65/1): en low forces q = 0} -820 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -800 1500 0 0 {name=MPseta
 L=0.15
 W=1
