@@ -846,6 +846,6 @@ C {devices/lab_pin.sym} 1560 -270 0 0 {name=lw2 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=Chold2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 270 0 0 {name=lw3 lab=stateb}
 C {devices/lab_pin.sym} 1560 330 0 0 {name=lw4 lab=vss}
-T {4x4 um MIM, about 35 fF, on each latch node: the kit cells carry no junction or wire capacitance,} 1480 -440 0 0 0.2 0.2 {}
-T {and with 10 fF or none ngspice at trtol 3 sometimes landed this latch in its other state on the step} 1480 -420 0 0 0.2 0.2 {}
-T {at a clk edge, in phase 2, which swapped the DAC references under the integrators} 1480 -400 0 0 0.2 0.2 {}
+T {4x4 um MIM, about 35 fF, on each latch node: with 10 fF or none, ngspice at trtol 3 sometimes landed} 1480 -440 0 0 0.2 0.2 {}
+T {this latch in its other state on the step at a clk edge, in phase 2, which swapped the DAC references} 1480 -420 0 0 0.2 0.2 {}
+T {under the integrators (8 times in convert_slow at ff_hot without them, with the latch as transistors)} 1480 -400 0 0 0.2 0.2 {}
