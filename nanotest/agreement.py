@@ -72,6 +72,13 @@ def main(argv=None):
     parser.add_argument("table")
     parser.add_argument("--settle-us", type=float, required=True)
     arguments = parser.parse_args(argv)
+
+    # A mismatch sample's block decks would draw their own mismatch, not the modulator's, so
+    # their parameters would not be the sample's. The agreement is measured on nominal runs.
+    if os.environ.get("SIGNOFF_SEED", "").strip():
+        print("agreement not measured in a mismatch sample", file=sys.stderr)
+        return 0
+
     try:
         vdd = blocks.environment("vdd")
         vref = blocks.environment("vref")

@@ -199,3 +199,15 @@ def test_agreement_needs_the_release(tmp_path):
     table = wake_table(tmp_path / "wake.dat", np.ones(300, dtype=bool), release_cycle=400)
     with pytest.raises(bitstream.BenchDataError):
         agreement.agreement(table, 1.8, VREF, 0.3, 10e-6, model.Loop())
+
+
+def test_agreement_prints_nothing_in_a_mismatch_sample(tmp_path, monkeypatch, capsys):
+    from nanotest import agreement
+
+    bits = model.run(model.Loop(), np.full(300, 0.3), noise=False) > 0
+    wake_table(tmp_path / "wake.dat", bits)
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert agreement.main([str(tmp_path / "wake.dat"), "--settle-us", "10"]) == 0
+    captured = capsys.readouterr()
+    assert "agreement_pct" not in captured.out
+    assert "mismatch sample" in captured.err
