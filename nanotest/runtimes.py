@@ -1,7 +1,8 @@
 """Run time of each bench in a signoff output folder, from its run folders.
 
-Each run folder holds run.log.cmd, written as the run starts, and run.log, which the
-simulator and the post append to until the run ends. A run is one single-threaded process,
+Each run folder holds run.log.cmd (command.log.cmd for a command bench), written as the
+run starts, and run.log (command.log), which the simulator and the post append to until the
+run ends. A run is one single-threaded process,
 so on a machine with a core for each run its wall time is its CPU time.
 """
 
@@ -15,14 +16,14 @@ class RunTimeError(ValueError):
     pass
 
 
-def run_seconds(folder):
+def run_seconds(folder, log="run.log"):
     try:
-        start = os.stat(os.path.join(folder, "run.log.cmd")).st_mtime
-        end = os.stat(os.path.join(folder, "run.log")).st_mtime
+        start = os.stat(os.path.join(folder, f"{log}.cmd")).st_mtime
+        end = os.stat(os.path.join(folder, log)).st_mtime
     except OSError as error:
         raise RunTimeError(f"{folder}: {error.strerror}: {error.filename}") from None
     if end < start:
-        raise RunTimeError(f"{folder}: run.log is older than run.log.cmd")
+        raise RunTimeError(f"{folder}: {log} is older than {log}.cmd")
     return end - start
 
 
@@ -32,10 +33,11 @@ def bench_times(spec_folder):
         raise RunTimeError(f"{spec_folder} is not a folder")
     times = defaultdict(lambda: [0, 0.0, 0.0])
     for root, _, files in os.walk(spec_folder):
-        if "run.log.cmd" not in files:
+        logs = [log for log in ("run.log", "command.log") if f"{log}.cmd" in files]
+        if not logs:
             continue
         bench = os.path.relpath(root, spec_folder).split(os.sep)[0]
-        seconds = run_seconds(root)
+        seconds = run_seconds(root, logs[0])
         times[bench][0] += 1
         times[bench][1] += seconds
         times[bench][2] = max(times[bench][2], seconds)

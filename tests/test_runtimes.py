@@ -5,9 +5,9 @@ import pytest
 from nanotest import runtimes
 
 
-def make_run(folder, start, end):
+def make_run(folder, start, end, log="run.log"):
     os.makedirs(folder)
-    for name, stamp in (("run.log.cmd", start), ("run.log", end)):
+    for name, stamp in ((f"{log}.cmd", start), (log, end)):
         path = os.path.join(folder, name)
         open(path, "w").close()
         os.utime(path, (stamp, stamp))
@@ -17,9 +17,11 @@ def test_runs_summed_by_bench(tmp_path):
     make_run(tmp_path / "wake_fast" / "tt_vin_dc_0.3", 1000, 1300)
     make_run(tmp_path / "wake_fast" / "ff_hot_vin_dc_0.3", 1000, 1120)
     make_run(tmp_path / "settle" / "tt", 2000, 2060)
+    make_run(tmp_path / "model" / "ss_cold", 3000, 3090, log="command.log")
     times = runtimes.bench_times(str(tmp_path))
     assert times["wake_fast"] == [2, pytest.approx(420), pytest.approx(300)]
     assert times["settle"] == [1, pytest.approx(60), pytest.approx(60)]
+    assert times["model"] == [1, pytest.approx(90), pytest.approx(90)]
 
 
 def test_missing_log_fails(tmp_path):
