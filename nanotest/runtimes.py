@@ -1,8 +1,8 @@
 """Run time of each bench in a signoff output folder, from its run folders.
 
 Each run folder holds run.log.cmd (command.log.cmd for a command bench), written as the
-run starts, and run.log (command.log), which the simulator and the post append to until the
-run ends. A run is one single-threaded process,
+run starts, run.log (command.log), which the simulator writes until it ends, and for a deck
+with a post post.log, which the post writes last. A run is one single-threaded process,
 so on a machine with a core for each run its wall time is its CPU time.
 """
 
@@ -20,6 +20,9 @@ def run_seconds(folder, log="run.log"):
     try:
         start = os.stat(os.path.join(folder, f"{log}.cmd")).st_mtime
         end = os.stat(os.path.join(folder, log)).st_mtime
+        post = os.path.join(folder, "post.log")
+        if os.path.exists(post):
+            end = max(end, os.stat(post).st_mtime)
     except OSError as error:
         raise RunTimeError(f"{folder}: {error.strerror}: {error.filename}") from None
     if end < start:

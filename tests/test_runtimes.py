@@ -39,3 +39,11 @@ def test_log_older_than_start_fails(tmp_path):
 
 def test_folder_without_runs_fails(tmp_path):
     assert runtimes.main([str(tmp_path)]) == 1
+
+
+def test_post_counts_to_the_run(tmp_path):
+    make_run(tmp_path / "wake_fast" / "tt", 1000, 1300)
+    post = tmp_path / "wake_fast" / "tt" / "post.log"
+    post.write_text("")
+    os.utime(post, (1340, 1340))
+    assert runtimes.bench_times(str(tmp_path))["wake_fast"][1] == pytest.approx(340)
