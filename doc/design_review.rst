@@ -7,9 +7,11 @@ difference-equation runs of the loop and the kit's model cards; no circuit was s
 the review. A second reading of the plan against the specification added case S1. The
 first whole modulator on schematic transistors was then reviewed from its netlists, its
 benches and one signoff run (D1 to D8), and the plan as changed after it was read once more
-(P1 to P5). The table gives each finding, its fix, and the test or run that covers it. "Pending" means the
-part that carries the test is not built yet and the item stands in the open list
-(signoff/pending).
+(P1 to P5). The version with every transistor row met and the first integrator drawn was
+reviewed from its netlists, benches, ngspice's statistics and one CI run (C1 to C4), and the
+plan as changed after that was read again (Q1 to Q5). The table gives each finding, its fix,
+and the test or run that covers it. "Pending" means the part that carries the test is not
+built yet and the item stands in the open list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +262,89 @@ part that carries the test is not built yet and the item stands in the open list
        its extraction and the bias, clock generator and second integrator from their
        schematics.
      - signoff run of signoff/integrator1.toml (DRC, LVS, extraction, settle rows).
+   * - C1
+     - CI took 271 CPU-minutes on 8 cores, which a 2-core machine cannot finish within
+       two hours. One fast cycle of the whole modulator cost 1.84 s of CPU at tt, and the
+       agreement would have added 20 long runs.
+     - high
+     - integrator1 is simulated from the project's own extraction with parallel fingers
+       merged and written as ``m=N mult=N`` (80 MOS instead of 173); the precharge count
+       is three toggle stages of the project's own transistors, and every other logic gate
+       of the clock generator and the comparator is drawn as transistors (497 MOS in the
+       modulator instead of 559); ota_ac trims its holds before a short clocked run; the
+       agreement is judged in the wake_fast runs themselves.
+     - CI_C1
+   * - C2
+     - An enable after 1 ms of en low read 42.7 and 55.5 mV of common-mode error at tt
+       and 59.9 and 81.5 mV at ff_hot, against 50 mV.
+     - high
+     - The circuit was not the cause. From every node at 0 V and from every node at vdd,
+       20 us of en low left each node of the modulator within 5 mV of the other start at
+       tt, ss_cold, ss_hot and ff_hot, and the 1 ms record after release matched the
+       20 us one. The deck's own measure drifted: ngspice keeps a meas result to seven
+       significant digits, 1 ns at 1 ms, and the phase-end samples stepped from the
+       measured clock period ran into the switching kicks. The enable benches now write
+       their waveforms and nanotest.enable judges them at full precision.
+     - CI_C2
+   * - C3
+     - The kit's logic cells in the clock generator and the comparator carry no junction
+       areas or wire loads, and a 35 fF capacitor held the comparator's latch against the
+       solver.
+     - medium
+     - Every gate of both cells is drawn as the project's own transistors with junction
+       areas and an estimated 2 fF wire load between count stages. Without the latch
+       capacitors convert_slow at ff_hot still gave 8 bit changes in phase 2 and
+       0.861 % FSR (signoff sim, outside CI), so they stay.
+     - CI_C3
+   * - C4
+     - A fault aimed at the agreement would rerun 20 long runs.
+     - medium
+     - The circuit fault that moves a model figure is aimed at the model bench:
+       ota1_mirror_one_finger sets the fast-mode mirror of OTA1's bias to one finger of
+       twelve, so phase 2 slews (sndr_fast 60.1 dB at ss_cold in signoff sim).
+     - CI_C4
+   * - Q1
+     - The levers first named for C1 (the merged extraction at 0.68 of the cost, a count of
+       three flip-flops) leave about 1.1 s a fast cycle, and the long runs alone would then
+       take 226 CPU-minutes; a looser solver (reltol 3e-3) read 1.84 % FSR at ff_hot.
+     - high
+     - Every bench has its share of 200 CPU-minutes, the agreement is judged on the 28
+       wake_fast runs themselves instead of 20 runs of its own, and the solver stays at
+       reltol 1e-3 and trtol 3.
+     - CI_Q1
+   * - Q2
+     - An agreement bench that reran the model's whole extraction in each of its runs
+       would add about 145 CPU-minutes.
+     - high
+     - The post of each wake_fast run takes only what a dc input depends on (the OTAs' dc
+       gains, the first integrator's dc error from a run of a few cycles, the comparator's
+       offset and hysteresis) from short block decks, through the model bench's own
+       functions; a post takes about 35 s of CPU. The post skips mismatch samples, whose
+       block decks would draw their own mismatch, not the modulator's.
+     - CI_Q2
+   * - Q3
+     - Merged fingers written as mult alone simulate as one finger, since the kit's device
+       subcircuits pass only m to the transistor.
+     - high
+     - Each merged device is written as ``m=N mult=N`` with the summed junctions of its
+       fingers (layout/merge_fingers.py).
+     - signoff run of signoff/integrator1.toml (LVS of the layout, the merged netlist taken
+       through the extracted key). settle at tt and ss_cold on the merged and on Magic's
+       netlist agree within 0.2 ns (signoff sim, outside CI). OTA1's offset over 24
+       mismatch samples at tt (ota1_offset, three seeds of 8): sigma 1.38 mV on both
+       netlists, and 3.80 mV with m and no mult.
+   * - Q4
+     - A cascode at minimum length cannot fail an SNDR row: the loop keeps 80.6 dB with
+       OTA1 at 20 dB of gain.
+     - medium
+     - The slip was chosen with the model: the fast-mode mirror of OTA1's bias at one
+       finger instead of twelve leaves phase 2 slew-limited (ota1_mirror_one_finger).
+     - CI_Q4
+   * - Q5
+     - 1 ms of en low at ss_cold moves a floating node about as far as 0.1 us does when
+       hot, so a 1 ms run there cannot show an undefined node.
+     - medium
+     - enable_again starts every node of the modulator at 0 V in one run and at vdd in
+       another, through uic and a bench ground held at -vdd, and releases after 5 us of en
+       low; the 1 ms runs stay at ss_hot and ff_hot.
+     - CI_Q5

@@ -180,18 +180,19 @@ before, 8.0 and 6.9 mV after 1 ms at tt). The enable after a long power-down is 
 ss_hot and ff_hot, in fast mode and with slow mode selected while en is low, and every
 corner starts an enable from every node at 0 V and at vdd.
 
-The 1 ms of en low had cost about 6 CPU-minutes a run at a 20 ns step limit. Nothing
-switches while en is low and clk stopped, so the bench lets the step grow to 1 us there,
-and the first clock stops after the first enable rather than running on under a
-behavioural switch. At ff_hot, fast mode, the 1 ms run read 16.0 and 10.2 mV with 20 ns
-steps and 15.9 and 10.3 mV with 1 us steps, in about a minute instead of six. In that run
-the old precharge count released two cycles earlier after the long off (2.13 us after en
-against 2.91 us), which a count node that power-down leaves undefined would explain.
+The 1 ms of en low had cost about 6 CPU-minutes a run at a 20 ns step limit, mostly because
+the first clock source kept running behind a behavioural switch and set a breakpoint at
+every edge. The first clock is now a pulse source that stops after the first enable, and
+since nothing switches while en is low and clk is stopped, the bench lets the step grow to
+1 us there. With the old precharge count, the 1 ms run at ff_hot read 16.0 and 10.2 mV with
+20 ns steps and 15.9 and 10.3 mV with 1 us steps, but released two cycles early after the
+long off with 1 us steps (2.13 against 2.91 us after en). With the three-stage count both
+release at 2.91 us and read 14.2 and 9.1 mV (20 ns, 138 s) and 14.4 and 8.3 mV (1 us, 49 s).
 
 Merged fingers that kept the junctions of one finger
 ----------------------------------------------------
 
-Magic's own merge (`ext2spice merge aggressive`) writes each merged device with the junction
+Magic's own merge (``ext2spice merge aggressive``) writes each merged device with the junction
 areas and perimeters of its first finger, and M multiplies them. Where fingers share their
 diffusion this is wrong: the 8-finger diode of OTA1's tail mirror got a drain of 11.6 um²
 and 84.6 um of perimeter against 7.25 um² and 52.9 um drawn, and the phase-2 top-plate

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from nanotest import bitstream, model
+from nanotest.bitstream import environment
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -30,13 +31,6 @@ class SimulationError(RuntimeError):
 
 class ParseError(ValueError):
     pass
-
-
-def environment(name):
-    try:
-        return float(os.environ[f"SIGNOFF_{name.upper()}"])
-    except (KeyError, ValueError):
-        raise ParseError(f"SIGNOFF_{name.upper()} is not set to a number") from None
 
 
 def header_text(folder=None):
