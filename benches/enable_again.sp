@@ -16,13 +16,9 @@ enable_again: output common modes of both OTAs after an enable that follows a po
 .param t_enable={first_on > 0.5 ? 200n : 10n}
 .param t_disable={first_on > 0.5 ? 6.2u : 20n}
 .param t_again={off_time + t_disable}
-* Nothing switches while en is low and clk is stopped, so a 1 ms off may take steps of up to
-* 1 us; while clk runs its edges are breakpoints and the truncation error keeps the steps short.
-.param max_step={off_time > 100u ? 1u : 20n}
 .param first_cycles={floor((t_disable + 200n) / fast_period)}
 .csparam first_on={first_on}
 .csparam stop_time={t_again + window}
-.csparam max_step={max_step}
 
 * bench ground; with uic every node starts at 0 V absolute, so a ground held at -vdd from t = 0
 * starts every node of the modulator at vdd against vss
@@ -58,9 +54,9 @@ xcapture clk bitout captured vddio g host_capture
 .control
 save v(g) v(en) v(clk) v(vcm) v(xdut.rst) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 if first_on > 0.5
-  tran 1n $&stop_time 0 $&max_step
+  tran 1n $&stop_time 0 20n
 else
-  tran 1n $&stop_time 0 $&max_step uic
+  tran 1n $&stop_time 0 20n uic
 end
 set wr_singlescale
 set wr_vecnames

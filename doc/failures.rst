@@ -180,14 +180,15 @@ before, 8.0 and 6.9 mV after 1 ms at tt). The enable after a long power-down is 
 ss_hot and ff_hot, in fast mode and with slow mode selected while en is low, and every
 corner starts an enable from every node at 0 V and at vdd.
 
-The 1 ms of en low had cost about 6 CPU-minutes a run at a 20 ns step limit, mostly because
-the first clock source kept running behind a behavioural switch and set a breakpoint at
-every edge. The first clock is now a pulse source that stops after the first enable, and
-since nothing switches while en is low and clk is stopped, the bench lets the step grow to
-1 us there. With the old precharge count, the 1 ms run at ff_hot read 16.0 and 10.2 mV with
-20 ns steps and 15.9 and 10.3 mV with 1 us steps, but released two cycles early after the
-long off with 1 us steps (2.13 against 2.91 us after en). With the three-stage count both
-release at 2.91 us and read 14.2 and 9.1 mV (20 ns, 138 s) and 14.4 and 8.3 mV (1 us, 49 s).
+The 1 ms of en low had cost about 6 CPU-minutes a run, mostly because the first clock source
+kept running behind a behavioural switch and set a breakpoint at every edge. The first clock
+is now a pulse source that stops after the first enable, which brings a 1 ms run to about
+2.5 minutes at the 20 ns step limit. Letting the step grow to 1 us as well cut a run to under
+a minute and read the same in fast mode, but in slow mode it released the integrators after
+three cycles instead of eight at ss_hot and ff_hot (cm2 86 mV at ss_hot), because steps of
+hundreds of nanoseconds inside the 780 ns halves of a slow cycle upset the precharge count.
+With 20 ns steps the same run releases after eight cycles (11.5 us) and reads 5.8 and
+5.2 mV, so the bench keeps the 20 ns limit throughout.
 
 Merged fingers that kept the junctions of one finger
 ----------------------------------------------------
