@@ -10,8 +10,10 @@ alone.
 
 Every figure below is from a transistor-level simulation in ngspice with the kit's models,
 and names the run that made it. The first integrator is drawn, and every bench simulates it
-from its Magic extraction (capacitance only); the other cells are simulated from their
-schematics, the second integrator with estimated wire loads.
+from the project's own Magic extraction (capacitance only, parallel fingers merged); the other
+cells are simulated from their schematics with junction areas, the second integrator with
+estimated wire loads. The SNDR rows come from a behavioural model whose parameters are
+simulated on those blocks at each corner.
 
 Operation
 ---------
@@ -38,13 +40,15 @@ bitout on the falling edge of clk. A stimulus bit launched on a clk rise appears
 captured two cycles later.
 
 Enable low stops the clock phases, shorts both integrating capacitors, resets the SR latch
-(bitout low) and turns every bias current off, so nothing is held through power-down. After
-enable rises, the clock generator keeps both integrators shorted for 8 clk cycles while the
-OTAs hold their outputs at vcm and their common-mode sense node at the selected mode's
-reference. The OTAs' own cascode and sink biases need 1.2 to 2.2 us after enable in fast
-mode, which the count covers in either mode. The integrators are released at a phase-2
-boundary, so the first phase 2 starts from vcm and the first valid bit follows about 3.1 us
-after enable in fast mode. Mode may change only while enable is low. Wake-up is specified
+(bitout low), clears the precharge count and turns every bias current off, so nothing is
+held through power-down: from every node at 0 V and from every node at vdd, the modulator
+comes out of 5 us of power-down in the same state within a few millivolts. After enable
+rises, the clock generator keeps both integrators shorted for 8 clk cycles while the OTAs
+hold their outputs at vcm and their common-mode sense node at the selected mode's reference.
+The OTAs' own cascode and sink biases need 1.2 to 2.2 us after enable in fast mode, which
+the count covers in either mode. The integrators are released about 1 ns after the eighth
+phase 2 ends (2.91 us after enable in fast mode, 11.5 us in slow mode), so the first phase 2
+after release starts from vcm. An enable after a long power-down behaves as the first one. Mode may change only while enable is low. Wake-up is specified
 for DC inputs within plus or minus 0.7 V (0.875 of full scale).
 
 Pins
@@ -101,13 +105,14 @@ Blocks
        vcm and the sense node at vbn until release, 3.5 times its reference current from
        the supply
    * - comparator
-     - StrongARM with a NAND SR latch whose two nodes carry 4 x 4 um MIM capacitors,
-       buffered outputs
+     - StrongARM, clock gate, buffers and NAND SR latch, every gate drawn as transistors
+       with junction areas; the latch's two nodes carry 4 x 4 um MIM capacitors
    * - clockgen
      - non-overlapping phases from two cross-coupled NOR gates with transistor delay stages,
        drivers as single transistors with fingers (hvt PMOS where the output is low in
-       power-down), the 8-cycle precharge count (16 o21a_1 set stages), decoding of the
-       input, stimulus and feedback switches
+       power-down), the 8-cycle precharge count (three static toggle stages that count the
+       ends of phase 2 and stop at release), decoding of the input, stimulus and feedback
+       switches; every gate drawn as transistors with junction areas
    * - switches1, switches2
      - transmission-gate switches on the input, reference, v1 and phase-2 top-plate paths,
        single lvt NMOS on vcm nodes, cap_mim_m3_1 arrays
@@ -116,8 +121,8 @@ Results
 -------
 
 The rows of the specification at the four corners (tt; ss_cold 1.62 V -40 C; ss_hot
-1.62 V 85 C; ff_hot 1.98 V 85 C) are in the README, from one ``.ci/run`` of commit 5c7a38c.
-Figures that no row holds:
+1.62 V 85 C; ff_hot 1.98 V 85 C) are in the README, from one ``.ci/run`` of commit
+aee4cb6. Figures that no row holds:
 
 .. list-table::
    :header-rows: 1
@@ -126,44 +131,44 @@ Figures that no row holds:
      - Value
      - Run
    * - supply power, fast mode
-     - 345.6 uW tt, 212.2 uW ss_cold, 305.6 uW ss_hot, 527.5 uW ff_hot
+     - 345.5 uW tt, 212.1 uW ss_cold, 305.6 uW ss_hot, 527.3 uW ff_hot
      - wake_fast, 0.3 V in, in ``.ci/run``
    * - supply power, slow mode
-     - 101.5 uW tt, 61.9 uW ss_cold, 89.8 uW ss_hot, 157.0 uW ff_hot
+     - 101.5 uW tt, 61.9 uW ss_cold, 89.8 uW ss_hot, 156.9 uW ff_hot
      - convert_slow, -0.25 V in, in ``.ci/run``
    * - power-down current (stretch row, met)
-     - 0.027 uA at ff_hot
+     - 0.009 uA at ff_hot
      - powerdown, in ``.ci/run``
    * - bias outputs ib1 and ib2, fast mode
      - 40.1 and 10.1 uA tt, 27.9 and 7.0 uA ss_cold, 39.8 and 10.0 uA ss_hot, 55.0 and
        13.8 uA ff_hot; a quarter of each in slow mode
      - startup, in ``.ci/run``
    * - wake-up error over the 8 mismatch samples at tt, signed
-     - -2.34 to +1.66 mV, sigma 1.52 mV
+     - -0.88 to +1.46 mV, sigma 0.79 mV
      - wakeup_mismatch, in ``.ci/run``
    * - on-resistance of the phase-2 top-plate transmission gates, 0.9 to 1.2 V
      - first integrator 192 ohm tt, 446 ohm ss_cold, 114 ohm ff_hot; second integrator
        383, 889 and 229 ohm
-     - switch_ron
+     - switch_ron, signoff sim on earlier circuits with the same switches
    * - worst input transmission-gate on-resistance, 0.5 to 1.3 V
      - 1338 ohm ss_cold
      - switch_ron
    * - comparator resolution time, 1 mV input
-     - 1.60 ns tt, 2.89 ns ss_cold, 2.53 ns ss_hot, 1.17 ns ff_hot, with the latch
-       capacitors
-     - comparator, signoff sim at the four corners on commit e5414d0
+     - 1.74 ns tt, 3.12 ns ss_cold, 2.76 ns ss_hot, 1.27 ns ff_hot, with the latch
+       capacitors; offset 0.008 to 0.015 mV and hysteresis 0.001 to 0.002 mV
+     - comparator, signoff sim at the four corners on the circuits of this version
    * - gaps between the clock phases (p2p off to p1e on at clk rise, p1 off to p2 on at
        clk fall)
-     - 3.0 and 3.9 ns tt, 4.8 and 6.2 ns ss_cold, 4.4 and 5.7 ns ss_hot, 2.2 and 2.9 ns
-       ff_hot; the feedback switches open 0.99 ns after p2 at tt and 0.54 ns at ff_hot
-     - clockgen_timing, signoff sim at the four corners with the hvt drivers of commit
-       e5414d0
-   * - release of the integrators after en, fast mode
-     - 2.93 us (the eighth cycle) at tt and ss_hot
-     - enable_start
+     - 3.0 and 3.9 ns tt, 4.9 and 6.4 ns ss_cold, 4.4 and 5.8 ns ss_hot, 2.2 and 3.0 ns
+       ff_hot
+     - clockgen_timing, signoff sim at the four corners on the circuits of this version
+   * - release of the integrators after en
+     - 2.91 us in fast mode and 11.5 us in slow mode at every corner
+     - enable_start and enable_again, in ``.ci/run``
 
 The corners that cross the locked ones were run once with ``make crossings`` on commit
-d4421d8's circuits, with the first integrator from its extracted layout in settle and from
+d4421d8's circuits, before the clock generator and comparator gates were drawn as
+transistors and before the merged extraction, and were not rerun on this version, with the first integrator from its extracted layout in settle and from
 its schematic in ota_ac; the comparator column comes from a rerun of the comparator bench
 after its latch capacitors went in. Every block works at each of them and every figure meets
 the limit that the same row has at the locked corners.
@@ -202,8 +207,8 @@ the limit that the same row has at the locked corners.
      - 1.35, -0.034
      - 377
 
-``make mismatch`` ran the 8 locked mismatch samples once, outside CI, with the first
-integrator extracted: fast mode at ss_cold on commit d4421d8, and fast mode at ss_hot and
+``make mismatch`` ran the 8 locked mismatch samples once, outside CI, on earlier circuits
+with Magic's unmerged extraction of the first integrator (not rerun on this version): fast mode at ss_cold on commit d4421d8, and fast mode at ss_hot and
 ff_hot and slow mode at tt and ss_hot on commit e5414d0 (the two differ only in the clock
 generator's power-down leakage). In the slow-mode runs the bench's post-processing stopped
 because ``make mismatch`` did not pass vin_dc to the samples; the simulations ran at the
@@ -240,18 +245,71 @@ records with vin_dc = -0.25 V by hand. Signed errors; sigma is the sample standa
 
 No sample changed bitout while clk was low.
 
-Wall time of the ``.ci/run`` of commit 5c7a38c on 8 cores: 52 min (3117 s), with 276
-CPU-minutes, over the 200 CPU-minutes that a 2-core machine would need to finish within two
-hours. The longest bench is stimulus_tt at tt, 27.5 min; in that run a wake_fast run took
-8.6 min on average (20 runs, 10263 s in all) and a convert_slow run 8.6 min. A 20 us
-wake_fast run at tt took 84 s on this version against 75 s on commit 3e28e4e, run side by
-side; which change of this version costs the difference was not isolated.
+CPU time
+--------
+
+The ``.ci/run`` of commit aee4cb6 took 36 min of wall time (2168 s) and 246 CPU-minutes
+(14786 s) on 8 cores, over the 200 CPU-minutes that a 2-core machine needs to finish within
+two hours; the item stays open in signoff/pending. CI prints the time of each run from its
+run folder; a run is one single-threaded ngspice with its post, so on 8 busy cores its wall
+time stands for its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Longest run (min)
+   * - wake_fast (wake-up, mismatch, agreement in its post)
+     - 28
+     - 160.4
+     - 6.5
+   * - convert_slow
+     - 4
+     - 22.2
+     - 6.0
+   * - stimulus_tt
+     - 1
+     - 21.6
+     - 21.6
+   * - enable_again
+     - 12
+     - 13.9
+     - 2.7
+   * - settle (nanotest and integrator1)
+     - 8
+     - 12.4
+     - 1.7
+   * - ota_ac
+     - 4
+     - 3.9
+     - 1.1
+   * - model
+     - 4
+     - 3.5
+     - 1.0
+   * - enable_start, powerdown, startup
+     - 9
+     - 2.1
+     - 0.4
+   * - faults, build, Python tests
+     -
+     - about 6
+     -
+
+A fast cycle of the whole modulator costs about 1.0 s of CPU at tt on a lightly loaded
+machine (a 0.3 V wake_fast run with its post took 315 s, signoff sim on this version; the
+post takes about 35 s) and 1.1 s in the CI run above, against 1.84 s before the merged
+extraction and the transistor-level gates. Side by side on a 20 us wake_fast run at tt the
+merged extraction took 58 to 63 s against 68 to 77 s on Magic's unmerged netlist, and the
+gates drawn as transistors 64.0 s against 74.7 s. The agreement post skips mismatch samples.
 
 Simulation notes
 ----------------
 
-The whole-modulator benches (wake_fast, convert_slow, stimulus_tt, powerdown, enable_start)
-run at ngspice's default relative tolerance with a truncation-error tolerance of 3. At 7 and
+The whole-modulator benches (wake_fast, convert_slow, stimulus_tt, powerdown, enable_start,
+enable_again) run at ngspice's default relative tolerance with a truncation-error tolerance of 3. At 7 and
 above, trapezoidal steps across the clock edges left up to about 0.1 pC of false charge on
 the first integrator's summing nodes in some cycles, which showed as DC errors of up to
 1.2 % FSR at the hot corners and as a spread of the mismatch samples several times what the
@@ -265,27 +323,32 @@ Before that, its first 5 us took 7165 accepted and 3360 rejected time points thr
 against 865 and 58 with a plain stimulus source, and the whole run did not finish in 60
 minutes.
 
-ngspice's devices make no noise in a transient, so no figure here includes thermal or flicker
-noise. The OTA's input-referred noise from a .noise run at tt is an estimate for the model
-(OTA1 about 1.2e-10 V^2 from 10 Hz to 10 kHz).
+ngspice keeps a meas result to seven significant digits, which is 1 ns at 1 ms. The enable
+benches therefore write their waveforms and nanotest.enable judges them at full precision;
+a measure inside the deck had drifted into the switching kicks after 1 ms of power-down and
+read 42.7 mV where the waveform gives 8.0 mV.
+
+ngspice's devices make no noise in a transient, so no transistor figure here includes
+thermal or flicker noise. The model takes the OTA's input-referred noise from .noise at the
+operating point, which is an estimate, since ngspice has no periodic noise analysis.
 
 The two plots below were made by nanotest/plots.py, the generator behind ``make plots``,
-from the tables that the ``.ci/run`` of commit 5c7a38c wrote (first integrator extracted);
+from the tables that the ``.ci/run`` of commit aee4cb6 wrote;
 the generator was run on those tables by hand, not through ``make plots``, which would run
 both benches again.
 
 .. figure:: plots/wake_fast_tt.png
 
    Fast-mode wake-up at tt with 0.3 V in: a 63-tap triangular mean of bitout after en
-   rises. Run: wake_fast at tt in the ``.ci/run`` of commit 5c7a38c.
+   rises. Run: wake_fast at tt in the ``.ci/run`` of commit aee4cb6.
 
 .. figure:: plots/stimulus_tt.png
 
    Test mode at tt: the 255-tap triangular mean of bitout against that of the stimulus
    bits two cycles earlier, and their difference. Windows that start before en + 10 us are
    drawn too, so the first part of the lower trace lies outside the window that
-   track_stimulus judges (0.049 % FSR). Run: stimulus_tt at tt in the ``.ci/run`` of
-   commit 5c7a38c.
+   track_stimulus judges (0.061 % FSR). Run: stimulus_tt at tt in the ``.ci/run`` of
+   commit aee4cb6.
 
 Behavioural model
 -----------------
@@ -335,52 +398,56 @@ sine at 1 kHz with four noise seeds, and the worst SNDR is printed.
      - 24.2, 1.45e-11
      - 21.4, 1.44e-11
    * - settling of the 1.6, 0.8 and 1.2 V steps (ns)
-     - 89.9, 71.4, 80.4
-     - 138.2, 109.3, 127.6
-     - 112.7, 94.3, 103.7
-     - 66.1, 54.6, 59.9
+     - 90.1, 71.2, 80.1
+     - 138.3, 109.6, 127.6
+     - 113.2, 94.2, 103.6
+     - 66.6, 54.5, 59.2
    * - effective slew rate (V/us), time constant (ns)
-     - 4.00, 9.40
-     - 2.52, 14.4
-     - 3.69, 13.1
-     - 6.04, 7.46
+     - 3.94, 9.29
+     - 2.57, 14.58
+     - 3.57, 12.91
+     - 5.94, 7.37
    * - slow mode: slew rate (V/us), time constant (ns)
      - 1.02, 27.8
-     - 0.62, 37.7
+     - 0.62, 38.2
      - 0.89, 33.8
      - 1.54, 21.3
    * - dc error at the input (mV), charge on the summing nodes (fC)
-     - 0.250, 0.250
-     - 0.025, 0.029
-     - 0.311, 0.353
-     - 0.205, 0.180
+     - 0.198, 0.198
+     - 0.033, 0.037
+     - 0.328, 0.372
+     - 0.349, 0.305
    * - comparator offset, hysteresis (mV)
-     - 0.017, 0.002
-     - 0.027, 0.003
-     - 0.024, 0.003
-     - 0.014, 0.002
+     - 0.018, 0.002
+     - 0.029, 0.003
+     - 0.026, 0.003
+     - 0.015, 0.002
    * - stimulus charge over feedback charge
      - 0.9992
-     - 1.0056
-     - 1.0004
-     - 0.9987
+     - 1.0057
+     - 1.0003
+     - 0.9986
    * - sndr_fast, sndr_slow (dB)
-     - 81.8, 81.5
-     - 82.4, 82.1
-     - 81.3, 81.1
-     - 80.5, 79.7
+     - 81.9, 81.9
+     - 82.3, 82.0
+     - 81.6, 81.5
+     - 80.7, 80.3
 
-The settle bench reads 69.8, 87.6 and 78.3 ns at tt for the same steps, so the model bench's
-short steps lie within 4.5 ns of it at every corner. OTA1's offset is below 1 nV at the
-nominal corners, where the dc error is the charge on the summing nodes.
+The figures are those that the model bench printed in the ``.ci/run`` of commit aee4cb6.
+The settle bench reads 69.9, 87.8 and 78.2 ns at tt in the same run for the same steps, and
+the model bench's short steps lie within 4.5 ns of it at every corner. OTA1's offset is below
+1 nV at the nominal corners, where the dc error is the charge on the summing nodes. The slow
+mode has the same parameters with its own gains, settling and noise. The model bench takes
+about a minute of CPU a corner.
 
-The agreement with the transistors is measured in the post of every wake_fast run: short
-block simulations at the run's corner give the OTA gains, the dc error and the comparator's
-offset and hysteresis, and the model, noise off, starts from a zero state at the run's
-release of the integrators. Runs outside CI on this version: 0.012 % FSR at tt and 0.3 V,
-0.061 % at ff_hot and -0.7 V, 0.037 % at ss_hot and +0.7 V and 0 at ss_cold and -0.25 V
-(limit 0.5 %). The post takes about 35 s of CPU time a run. The block
-simulations of a mismatch sample draw their own mismatch, not the whole modulator's.
+The agreement with the transistors is measured in the post of every nominal wake_fast run:
+short block simulations at the run's corner give the OTA gains, the dc error and the
+comparator's offset and hysteresis, and the model, noise off, starts from a zero state at
+the run's release of the integrators. In the ``.ci/run`` of commit aee4cb6 the worst over
+the five inputs (-0.7, -0.25, 0, 0.3 and 0.7 V) is 0.031 % FSR at tt, 0.061 % at ss_cold,
+0.012 % at ss_hot and 0.049 % at ff_hot (limit 0.5 %). The post takes about 35 s of CPU a
+run. A mismatch sample's block simulations would draw their own mismatch, not the
+modulator's, so the post measures no agreement in the mismatch samples.
 
 Area
 ----

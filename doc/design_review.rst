@@ -73,7 +73,7 @@ built yet and the item stands in the open list (signoff/pending).
      - medium
      - Separate analog and test-mode records per mode and corner; threshold from
        test-mode records of a part at the SNDR limit.
-     - Pending with the model and the self-test logic.
+     - Pending with the self-test logic; the model bench already runs the analog records of the SNDR rows.
    * - R6
      - Switching C2s to the references as well as C2d makes b = 1.5 (SQNR 71.8 dB).
      - medium
@@ -273,7 +273,9 @@ built yet and the item stands in the open list (signoff/pending).
        of the clock generator and the comparator is drawn as transistors (497 MOS in the
        modulator instead of 559); ota_ac trims its holds before a short clocked run; the
        agreement is judged in the wake_fast runs themselves.
-     - CI_C1
+     - ``.ci/run`` of commit aee4cb6: 246 CPU-minutes and 36 min on 8 cores, still over 200 and open in
+       signoff/pending with its attempts. A fast cycle costs about 1.0 s at tt against
+       1.84 s; the datasheet gives the CPU of each bench.
    * - C2
      - An enable after 1 ms of en low read 42.7 and 55.5 mV of common-mode error at tt
        and 59.9 and 81.5 mV at ff_hot, against 50 mV.
@@ -285,7 +287,10 @@ built yet and the item stands in the open list (signoff/pending).
        significant digits, 1 ns at 1 ms, and the phase-end samples stepped from the
        measured clock period ran into the switching kicks. The enable benches now write
        their waveforms and nanotest.enable judges them at full precision.
-     - CI_C2
+     - enable_defined_cm1 and enable_defined_cm2 (every node from 0 V and from vdd) at
+       every corner, and enable_after_off_cm1 and enable_after_off_cm2 (1 ms of en low in
+       fast mode, and with slow mode selected while en is low) at ss_hot and ff_hot, all at
+       most 14.4 mV in the ``.ci/run`` of commit aee4cb6.
    * - C3
      - The kit's logic cells in the clock generator and the comparator carry no junction
        areas or wire loads, and a 35 fF capacitor held the comparator's latch against the
@@ -295,14 +300,16 @@ built yet and the item stands in the open list (signoff/pending).
        areas and an estimated 2 fF wire load between count stages. Without the latch
        capacitors convert_slow at ff_hot still gave 8 bit changes in phase 2 and
        0.861 % FSR (signoff sim, outside CI), so they stay.
-     - CI_C3
+     - bit_hold_fast and bit_hold_slow read 0 at every corner in the ``.ci/run`` of commit aee4cb6. The
+       comparator bench at the four corners (signoff sim, outside CI) resolves 1 mV in
+       1.27 to 3.12 ns with offset and hysteresis under 0.02 mV.
    * - C4
      - A fault aimed at the agreement would rerun 20 long runs.
      - medium
      - The circuit fault that moves a model figure is aimed at the model bench:
        ota1_mirror_one_finger sets the fast-mode mirror of OTA1's bias to one finger of
        twelve, so phase 2 slews (sndr_fast 60.1 dB at ss_cold in signoff sim).
-     - CI_C4
+     - The fault run of the ``.ci/run`` of commit aee4cb6 fails sndr_fast.
    * - Q1
      - The levers first named for C1 (the merged extraction at 0.68 of the cost, a count of
        three flip-flops) leave about 1.1 s a fast cycle, and the long runs alone would then
@@ -311,7 +318,8 @@ built yet and the item stands in the open list (signoff/pending).
      - Every bench has its share of 200 CPU-minutes, the agreement is judged on the 28
        wake_fast runs themselves instead of 20 runs of its own, and the solver stays at
        reltol 1e-3 and trtol 3.
-     - CI_Q1
+     - ``.ci/run`` of commit aee4cb6 prints its wall and CPU time last (246 CPU-minutes), and signoff/pending
+       keeps the CPU item open with its five recorded attempts.
    * - Q2
      - An agreement bench that reran the model's whole extraction in each of its runs
        would add about 145 CPU-minutes.
@@ -321,7 +329,8 @@ built yet and the item stands in the open list (signoff/pending).
        offset and hysteresis) from short block decks, through the model bench's own
        functions; a post takes about 35 s of CPU. The post skips mismatch samples, whose
        block decks would draw their own mismatch, not the modulator's.
-     - CI_Q2
+     - agreement at five inputs and four corners in the ``.ci/run`` of commit aee4cb6: at most 0.061 % FSR
+       (ss_cold, +0.7 V) against 0.5 %.
    * - Q3
      - Merged fingers written as mult alone simulate as one finger, since the kit's device
        subcircuits pass only m to the transistor.
@@ -339,7 +348,8 @@ built yet and the item stands in the open list (signoff/pending).
      - medium
      - The slip was chosen with the model: the fast-mode mirror of OTA1's bias at one
        finger instead of twelve leaves phase 2 slew-limited (ota1_mirror_one_finger).
-     - CI_Q4
+     - The fault run of the ``.ci/run`` of commit aee4cb6 fails sndr_fast; on a patched copy the model bench
+       printed 60.1 dB at ss_cold and 81.2 dB at tt (signoff sim).
    * - Q5
      - 1 ms of en low at ss_cold moves a floating node about as far as 0.1 us does when
        hot, so a 1 ms run there cannot show an undefined node.
@@ -347,4 +357,5 @@ built yet and the item stands in the open list (signoff/pending).
      - enable_again starts every node of the modulator at 0 V in one run and at vdd in
        another, through uic and a bench ground held at -vdd, and releases after 5 us of en
        low; the 1 ms runs stay at ss_hot and ff_hot.
-     - CI_Q5
+     - enable_defined_cm1 and enable_defined_cm2 in the ``.ci/run`` of commit aee4cb6: at most 14.4 and
+       9.0 mV (ff_hot), and the 0 V and vdd starts differ by at most 1.9 mV.

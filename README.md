@@ -27,45 +27,55 @@ cycles later.
 
 ## Results
 
-The first integrator is drawn in Magic and every bench simulates it from its extraction
-(capacitance only); the other cells are simulated from their schematics. The figures come
-from one `.ci/run` in a fresh clone of commit 5c7a38c, whose circuits and benches are those
-of this version (52 min of wall time and 276 CPU-minutes on 8 cores, SIGNOFF PASS for
-integrator1 and SIGNOFF OPEN for nanotest): the settle rows of signoff/integrator1.toml and
-of signoff/nanotest.toml gave the same figures. Rows marked open stand in signoff/pending.
+The first integrator is drawn in Magic and every bench simulates it from the project's own
+extraction (capacitance only, parallel fingers merged); the other cells are simulated from
+their schematics, and the SNDR rows from the behavioural model with its parameters from block
+simulations at each corner. The figures come from one `.ci/run` in a fresh clone of commit
+aee4cb6 (36 min of wall time and 246 CPU-minutes on 8 cores, SIGNOFF PASS for
+integrator1 and SIGNOFF OPEN for nanotest). Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| settle (ns), extracted | 150 max | 69.8 | 111.6 | 92.4 | 52.7 | met |
-| settle_test (ns), extracted, project row | 150 max | 87.6 | 136.4 | 111.4 | 63.6 | met |
-| settle_peak (ns), extracted, project row | 150 max | 78.3 | 123.1 | 101.6 | 57.6 | met |
+| settle (ns), extracted | 150 max | 69.9 | 111.7 | 92.5 | 52.8 | met |
+| settle_test (ns), extracted, project row | 150 max | 87.8 | 136.4 | 111.5 | 63.9 | met |
+| settle_peak (ns), extracted, project row | 150 max | 78.2 | 123.1 | 101.8 | 57.5 | met |
 | ota_gain (dB), worst OTA and mode | 60 min | 71.6 | 71.6 | 70.1 | 71.1 | met |
 | ota_phase_margin (deg), worst case | 60 min | 67.7 | 67.1 | 68.8 | 68.0 | met |
 | cmfb_phase_margin (deg), worst case | 45 min | 83.2 | 82.8 | 82.6 | 83.5 | met |
 | bias_startup (us) | 5 max | 0.073 | 0.106 | 0.127 | 0.052 | met |
-| wakeup (% FSR), 0.3 V in | 1 max | 0.006 | 0.006 | 0.024 | 0.000 | met |
-| wakeup_mismatch (% FSR), worst of 8 samples at tt | 1 max | 0.146 | | | | met |
-| wakeup_low (% FSR), -0.7 V in, project row | 1 max | 0.055 | 0.018 | 0.031 | 0.085 | met |
-| wakeup_high (% FSR), +0.7 V in, project row | 1 max | 0.031 | 0.018 | 0.012 | 0.031 | met |
+| wakeup (% FSR), 0.3 V in | 1 max | 0.000 | 0.006 | 0.024 | 0.006 | met |
+| wakeup_mismatch (% FSR), worst of 8 samples at tt | 1 max | 0.092 | | | | met |
+| wakeup_low (% FSR), -0.7 V in, project row | 1 max | 0.067 | 0.031 | 0.055 | 0.061 | met |
+| wakeup_high (% FSR), +0.7 V in, project row | 1 max | 0.018 | 0.055 | 0.018 | 0.043 | met |
+| agreement (% FSR), worst of -0.7, -0.25, 0, 0.3, 0.7 V | 0.5 max | 0.031 | 0.061 | 0.012 | 0.049 | met |
 | bit_hold_fast (count), 0.3 V in, project row | 0 max | 0 | 0 | 0 | 0 | met |
 | bit_hold_slow (count), -0.25 V in, project row | 0 max | 0 | 0 | 0 | 0 | met |
-| enable_cm1 (mV), project row | 50 max | 9.2 | 2.6 | 9.2 | 16.2 | met |
-| enable_cm2 (mV), project row | 50 max | 6.5 | 0.8 | 3.7 | 10.4 | met |
-| power_fast (uW) | 500 max | 345.6 | | | | met |
-| convert_slow (% FSR), -0.25 V in | 1 max | 0.031 | 0.006 | 0.037 | 0.037 | met |
+| enable_cm1 (mV), project row | 50 max | 8.1 | 4.7 | 9.5 | 14.2 | met |
+| enable_cm2 (mV), project row | 50 max | 5.6 | 1.2 | 4.2 | 8.9 | met |
+| enable_defined_cm1 (mV), every node from 0 V / vdd, project row | 50 max | 6.9 / 8.2 | 2.8 / 4.8 | 9.5 / 9.5 | 14.4 / 14.4 | met |
+| enable_defined_cm2 (mV), every node from 0 V / vdd, project row | 50 max | 5.6 / 6.0 | 1.7 / 1.6 | 4.3 / 4.2 | 9.0 / 9.0 | met |
+| enable_after_off_cm1 (mV), 1 ms off, fast / slow, project row | 50 max | | | 9.5 / 5.8 | 14.2 / 9.0 | met |
+| enable_after_off_cm2 (mV), 1 ms off, fast / slow, project row | 50 max | | | 4.1 / 5.2 | 9.1 / 9.2 | met |
+| power_fast (uW) | 500 max | 345.5 | | | | met |
+| convert_slow (% FSR), -0.25 V in | 1 max | 0.031 | 0.006 | 0.037 | 0.031 | met |
 | power_slow (uW) | 160 max | 101.5 | | | | met |
-| track_stimulus (% FSR) | 1 max | 0.049 | | | | met |
-| powerdown_current (uA), stretch | 1 max | | | | 0.027 | met |
-| sndr_fast, sndr_slow, selftest_error, agreement | | | | | | open: model not built |
+| track_stimulus (% FSR) | 1 max | 0.061 | | | | met |
+| powerdown_current (uA), stretch | 1 max | | | | 0.009 | met |
+| sndr_fast (dB), model | 76 min | 81.9 | 82.3 | 81.6 | 80.7 | met |
+| sndr_slow (dB), model | 76 min | 81.9 | 82.0 | 81.5 | 80.3 | met |
+| sndr_fast_stretch, sndr_slow_stretch (dB), model | 80 min | | | | | met at every corner |
+| selftest_error | 1 max | | | | | open: self-test logic not built |
 | logic_bench, logic_reset, flow rows | | | | | | open: self-test logic not built |
 
-The 8 mismatch samples of wakeup_mismatch read signed errors of -2.34 to +1.66 mV (sigma
-1.52 mV). integrator1 passes the kit's DRC decks and LVS, and its layout fault (one Ci1 unit
-left off the p side) is caught by LVS. Power at the other corners, for information: 212.2 uW
-(ss_cold), 305.6 uW (ss_hot) and 527.5 uW (ff_hot) in fast mode; 61.9, 89.8 and 157.0 uW in
-slow mode. The bit_hold rows count changes of bitout while clk is low; such a change swaps
-the DAC references in phase 2, and before the comparator's latch nodes carried capacitors the
-solver made 13 of them in the slow-mode run at ff_hot (1.068 % FSR).
+The 8 mismatch samples of wakeup_mismatch read signed errors of -0.88 to +1.46 mV (sigma
+0.79 mV). integrator1 passes the kit's DRC decks and LVS, and its layout fault (one Ci1 unit
+left off the p side) is caught by LVS. The model fault (the fast-mode mirror of OTA1's bias
+at one finger of twelve) fails sndr_fast, and the bias mode fault fails bias_startup. Power
+at the other corners, for information: 212.1 uW (ss_cold), 305.6 uW (ss_hot) and 527.3 uW
+(ff_hot) in fast mode; 61.9, 89.8 and 156.9 uW in slow mode. The bit_hold rows count changes
+of bitout while clk is low, which would swap the DAC references in phase 2. CI prints the run
+time of each bench after the sign-off runs and its own wall and CPU time last; the CPU time
+is still over the 200 CPU-minutes that a 2-core machine needs (see signoff/pending).
 
 ## Commands
 
