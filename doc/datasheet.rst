@@ -250,7 +250,10 @@ CPU time
 
 The ``.ci/run`` of commit aee4cb6 took 36 min of wall time (2168 s) and 246 CPU-minutes
 (14786 s) on 8 cores, over the 200 CPU-minutes that a 2-core machine needs to finish within
-two hours; the item stays open in signoff/pending. CI prints the time of each run from its
+two hours; the item stays open in signoff/pending. A second clean-clone run of the same
+circuits and benches (commit b0b372d, which changes only documents) took 43 min and 295
+CPU-minutes, with every bench slower by about a fifth, so the machine's own speed moves the
+figure by that much between runs. CI prints the time of each run from its
 run folder; a run is one single-threaded ngspice with its post, so on 8 busy cores its wall
 time stands for its CPU time.
 
