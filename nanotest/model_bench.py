@@ -3,15 +3,21 @@
 Run by signoff as a command bench. Every parameter and figure is printed as name = value.
 """
 
+import dataclasses
 import math
 import os
 import sys
 from pathlib import Path
 
-from nanotest import blocks, model, spectrum
+from nanotest import blocks, model, selftest, spectrum, stimulus
 
 SEEDS = (1, 2, 3, 4)
+SELFTEST_SEEDS = tuple(range(1, 9))
 GAP = 10e-9
+
+# a part at the SNDR limit and one 3 dB below, for the self-test threshold
+SNDR_LIMIT_DB = 76.0
+THRESHOLD_STEP_DB = 3.0
 
 
 def decks(work, header, netlist):
@@ -79,6 +85,50 @@ def loop(found, fast, vref, temperature, seed=1):
     )
 
 
+def stimulus_record(fast, frequency=1e3, amplitude=0.5):
+    clock = 1 / (model.FAST_PERIOD if fast else model.SLOW_PERIOD)
+    word = stimulus.frequency_word(frequency, clock)
+    bits, tone, overload = stimulus.generate(word, stimulus.start_value(amplitude, word), selftest.RECORD_CYCLES)
+    if overload[-1]:
+        raise ValueError("the stimulus modulator overloads at the self-test level")
+    return 2 * bits.astype(float) - 1, tone
+
+
+def selftest_reading(loop, stim, tone):
+    """Test-mode record of one seed through the logic's bit-true model: error, self-test and FFT SNDR."""
+    bits = (model.run(loop, stim, test=True) > 0).astype(int)
+    error, reading, fft, result = selftest.error_db(bits, tone)
+    return error, reading, fft, result
+
+
+def noisier(loop, factor):
+    return dataclasses.replace(loop, white_noise=loop.white_noise * factor, flicker=loop.flicker * factor ** 2)
+
+
+def part_at(loop, target_db):
+    """The loop with its noise scaled until the analog SNDR of seed 1 reads target_db."""
+    low, high = 0.0, 6.0
+    for _ in range(14):
+        middle = (low + high) / 2
+        if model.sndr_db(noisier(loop, 2 ** middle)) > target_db:
+            low = middle
+        else:
+            high = middle
+    return noisier(loop, 2 ** ((low + high) / 2))
+
+
+def threshold_misses(loop, stim, tone):
+    """Readings of a part at the limit and one 3 dB below on the wrong side of the midway threshold."""
+    readings = {}
+    for label, target in (("limit", SNDR_LIMIT_DB), ("below", SNDR_LIMIT_DB - THRESHOLD_STEP_DB)):
+        part = part_at(loop, target)
+        readings[label] = [selftest_reading(dataclasses.replace(part, seed=seed), stim, tone)[1]
+                           for seed in SELFTEST_SEEDS]
+    threshold = (sum(readings["limit"]) / len(readings["limit"]) + sum(readings["below"]) / len(readings["below"])) / 2
+    misses = sum(reading < threshold for reading in readings["limit"]) + sum(reading > threshold for reading in readings["below"])
+    return threshold, readings, misses
+
+
 def main():
     try:
         vref = blocks.environment("vref")
@@ -98,6 +148,24 @@ def main():
         print(f"{mode}_white_noise_uv = {base.white_noise * 1e6:.6g}")
         figures = [model.sndr_db(loop(found, fast, vref, temperature, seed)) for seed in SEEDS]
         print(f"sndr_{mode}_db = {spectrum.worst(figures):.6g}")
+
+    # self-test: test-mode records through the stimulus generator's and the logic's bit-true models
+    for fast, mode in ((True, "fast"), (False, "slow")):
+        stim, tone = stimulus_record(fast)
+        errors = []
+        for seed in SELFTEST_SEEDS:
+            error, reading, fft, result = selftest_reading(loop(found, fast, vref, temperature, seed), stim, tone)
+            print(f"selftest_{mode}_seed{seed}: self-test {reading:.3f} dB, FFT {fft:.3f} dB, "
+                  f"power {result.power}, saturated {int(result.saturated)}")
+            errors.append(abs(error))
+        print(f"selftest_error_{mode}_db = {spectrum.worst(errors, larger_is_better=False):.4g}")
+        print(f"selftest_error_db = {spectrum.worst(errors, larger_is_better=False):.4g}")
+
+        threshold, readings, misses = threshold_misses(loop(found, fast, vref, temperature), stim, tone)
+        for label, values in readings.items():
+            print(f"threshold_{mode}_{label}_readings_db: " + " ".join(f"{value:.2f}" for value in values))
+        print(f"threshold_{mode}_db = {threshold:.4g}")
+        print(f"threshold_misses = {misses}")
     return 0
 
 

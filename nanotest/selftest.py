@@ -46,6 +46,7 @@ WARMUP_SAMPLES = 32
 WINDOW_FRACTION = 16
 
 RECORD = WINDOW_SAMPLES * OUTPUT_DECIMATION
+RECORD_CYCLES = (WARMUP_SAMPLES + WINDOW_SAMPLES + 2) * OUTPUT_DECIMATION
 FULL_SCALE = 1 << 20
 
 
@@ -88,7 +89,7 @@ def check_record(bits, tone):
     tone = np.asarray(tone)
     if bits.ndim != 1 or tone.shape != bits.shape:
         raise SelftestError(f"bits {bits.shape} and tone {tone.shape} are not one record of equal length")
-    if bits.size < (WARMUP_SAMPLES + WINDOW_SAMPLES + 2) * OUTPUT_DECIMATION:
+    if bits.size < RECORD_CYCLES:
         raise SelftestError(f"record of {bits.size} cycles is shorter than warm-up and window")
     if not np.all((bits == 0) | (bits == 1)):
         raise SelftestError("bits must be 0 or 1")
@@ -205,15 +206,21 @@ class Result:
         return self.power <= threshold
 
 
-def run(bits, tone, weight2, weight3):
-    """The logic on one record: THD+N power, saturation flag and the sinc3 output."""
-    bits, tone = check_record(bits, tone)
+def band_measure(level, sine, weight2, weight3):
+    """THD+N power, clipping and the band-limited residue of level against the weighted sine."""
     for weight in (weight2, weight3):
         if not -(1 << (WEIGHT_BITS - 1)) <= weight < 1 << (WEIGHT_BITS - 1):
             raise SelftestError(f"weight {weight} does not fit {WEIGHT_BITS} bits")
-    rough, clipped = residue(2 * bits - 1, reference(tone), weight2, weight3)
+    rough, clipped = residue(level, sine, weight2, weight3)
     band, band_clipped = halfband(compensate(rough))
-    return Result(power(band), clipped or band_clipped, output_samples(bits), band)
+    return power(band), clipped or band_clipped, band
+
+
+def run(bits, tone, weight2, weight3):
+    """The logic on one record: THD+N power, saturation flag and the sinc3 output."""
+    bits, tone = check_record(bits, tone)
+    thd_power, clipped, band = band_measure(2 * bits - 1, reference(tone), weight2, weight3)
+    return Result(thd_power, clipped, output_samples(bits), band)
 
 
 def quantize_weight(weight):
