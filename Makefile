@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/integrator1.gds
 EXTRACTION := build/extraction/integrator1.spice
 
-.PHONY: all netlists logic layout extraction test pytest signoff pending main peaks plots crossings mismatch clean
+.PHONY: all netlists logic layout extraction test pytest signoff pending main peaks plots model-plots crossings mismatch clean
 
 all: netlists logic layout extraction
 
@@ -124,3 +124,9 @@ plots: all
 	signoff sim signoff/nanotest.toml stimulus_tt --corner tt --out build/signoff/plot_stimulus
 	$(PYTHON) -m nanotest.plots build/signoff/plot_wake/spec/wake_fast/tt_vin_dc_0.3/wake_fast.dat \
 		build/signoff/plot_stimulus/spec/stimulus_tt/tt/stimulus_tt.dat doc/plots
+	$(MAKE) model-plots
+
+# the model's output spectrum and the self-test against the FFT, from one model bench run at tt
+model-plots: all
+	signoff sim signoff/nanotest.toml model --corner tt --samples 0 --out build/signoff/plot_model
+	$(PYTHON) -m nanotest.plots --model build/signoff/plot_model/spec/model/tt/model_records.npz doc/plots

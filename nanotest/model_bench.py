@@ -9,6 +9,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from nanotest import blocks, model, selftest, spectrum, stimulus
 
 SEEDS = (1, 2, 3, 4)
@@ -143,29 +145,38 @@ def main():
 
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    kept = {}
     for fast, mode in ((True, "fast"), (False, "slow")):
         base = loop(found, fast, vref, temperature)
         print(f"{mode}_white_noise_uv = {base.white_noise * 1e6:.6g}")
         figures = [model.sndr_db(loop(found, fast, vref, temperature, seed)) for seed in SEEDS]
         print(f"sndr_{mode}_db = {spectrum.worst(figures):.6g}")
+        kept[f"{mode}_bits"] = model.run(base, model.sine(base)).astype(np.int8)
 
     # self-test: test-mode records through the stimulus generator's and the logic's bit-true models
     for fast, mode in ((True, "fast"), (False, "slow")):
         stim, tone = stimulus_record(fast)
-        errors = []
+        errors, readings = [], []
         for seed in SELFTEST_SEEDS:
             error, reading, fft, result = selftest_reading(loop(found, fast, vref, temperature, seed), stim, tone)
+            readings.append((reading, fft))
             print(f"selftest_{mode}_seed{seed}: self-test {reading:.3f} dB, FFT {fft:.3f} dB, "
                   f"power {result.power}, saturated {int(result.saturated)}")
             errors.append(abs(error))
         print(f"selftest_error_{mode}_db = {spectrum.worst(errors, larger_is_better=False):.4g}")
         print(f"selftest_error_db = {spectrum.worst(errors, larger_is_better=False):.4g}")
 
-        threshold, readings, misses = threshold_misses(loop(found, fast, vref, temperature), stim, tone)
-        for label, values in readings.items():
+        threshold, parts, misses = threshold_misses(loop(found, fast, vref, temperature), stim, tone)
+        for label, values in parts.items():
             print(f"threshold_{mode}_{label}_readings_db: " + " ".join(f"{value:.2f}" for value in values))
         print(f"threshold_{mode}_db = {threshold:.4g}")
         print(f"threshold_misses = {misses}")
+        kept[f"{mode}_selftest"] = np.array(readings)
+        kept[f"{mode}_threshold"] = np.array([threshold])
+        kept[f"{mode}_limit_readings"] = np.array(parts["limit"])
+        kept[f"{mode}_below_readings"] = np.array(parts["below"])
+    # records for the datasheet plots
+    np.savez_compressed(Path(os.environ.get("SIGNOFF_DIR", ".")) / "model_records.npz", **kept)
     return 0
 
 
