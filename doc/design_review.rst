@@ -46,15 +46,18 @@ built yet and the item stands in the open list (signoff/pending).
      - Reference path from the resonator's multi-bit sine; residue power measured in the
        converter's band through a comb at 64 and a droop-compensating half-band filter;
        mean square weighted with the FFT's window.
-     - Pending with the self-test logic and the model: selftest_error over at least
-       8 seeds; estimator tests with white, second-order shaped and 1/f residues.
+     - Model bench, row selftest_error: 8 seeds a mode at every corner through the bit-true
+       logic model (RESULT_R2). tests/test_selftest.py: white, second-order shaped and 1/f
+       residues read within 0.1 dB of their known in-band power as sparse tones and within
+       0.3 dB of the windowed FFT as dense noise (worst 0.24 dB, shaped).
    * - R3
      - A fit of w2 and w3 on the one-bit sequences leaves most of the tone (w2 + w3 =
        0.70, self-test SNDR 8 dB with 1 mV offset).
      - medium
      - Fit w2, w3 and the offset on the decimated signals.
-     - Pending with the self-test logic: w2 + w3 within 1e-3 of the signal transfer
-       gain on a model record with noise and offset.
+     - tests/test_selftest.py: on model records with noise and a 1 mV input offset, w2 + w3
+       lies within 1e-3 of the stimulus gain (1 and 0.98), and the fitted offset within
+       1e-4 of full scale.
    * - R4
      - A modulator with loop delay inside the resonator lets the amplitude run away;
        a delay-free error-feedback coder spreads noise around the tone (stimulus SQNR
@@ -73,7 +76,8 @@ built yet and the item stands in the open list (signoff/pending).
      - medium
      - Separate analog and test-mode records per mode and corner; threshold from
        test-mode records of a part at the SNDR limit.
-     - Pending with the self-test logic; the model bench already runs the analog records of the SNDR rows.
+     - Model bench: analog records for sndr_fast and sndr_slow, test-mode records for
+       selftest_error, and the project row selftest_threshold (RESULT_R5).
    * - R6
      - Switching C2s to the references as well as C2d makes b = 1.5 (SQNR 71.8 dB).
      - medium
@@ -133,7 +137,9 @@ built yet and the item stands in the open list (signoff/pending).
        with the weights rounded to their stored format, and the rounding is part of the
        1 dB budget. The weights are stored with at least 16 fractional bits, so the
        rounding residue is below -95 dBc.
-     - Pending with the self-test logic and the model.
+     - The model bench fits w2 and w3 on each record, rounds them to 18 bits with 16
+       fractional bits and runs the bit-true model of the logic (nanotest/selftest.py),
+       which the logic bench checks against the RTL bit for bit (row logic_bench).
    * - D1
      - The phase-2 top-plate switches in switches1 are single lvt NMOS with the gate at vdd.
        At ss_cold and 1.62 V their threshold near the summing-node level nearly equals the
@@ -221,8 +227,9 @@ built yet and the item stands in the open list (signoff/pending).
      - high
      - A fourth-order comb at 64, then a low-pass that decimates by 2 with its transition
        within 9.75 to 10.25 kHz and at least 60 dB of stopband.
-     - Pending with the self-test logic and the model: selftest_error over at least 8
-       seeds per mode and corner.
+     - Row selftest_error at every corner in both modes (RESULT_D8). The half-band has
+       63 dB of stopband from 10.25 kHz and is flat within 1e-5 dB to 9.75 kHz with its
+       coefficients as stored (tests/test_selftest.py).
    * - P1
      - Holding the CMFB and integrator charge through power-down cannot work: a floating
        node drifts about 1 V/ms at 85 C, the right level depends on the mode, and no bench
@@ -240,13 +247,17 @@ built yet and the item stands in the open list (signoff/pending).
        1.2 dB apart, so a midway threshold tolerates only about 0.6 dB of self-test error.
      - high
      - The band measure is held to 0.5 dB for the threshold decision.
-     - Pending with the self-test logic and the model.
+     - Project row selftest_threshold (RESULT_P2).
    * - P3
      - An eighth-order elliptic low-pass meets neither the transition nor the droop of the
        sinc4 comb (3.65 dB at 10 kHz), which reads about 2 dB high.
      - medium
-     - A tenth-order elliptic behind a short droop-compensating FIR.
-     - Pending with the self-test logic.
+     - A 7-tap droop-compensating FIR at 40 kHz, then a fifteenth-order elliptic half-band
+       built as two all-pass branches at 20 kHz (seven coefficient multiplies per output
+       sample).
+     - tests/test_selftest.py: comb and FIR together flat within 0.05 dB to 10 kHz; the
+       bit-true chain passes 5 and 9 kHz within 0.05 dB and stops 12 and 25 kHz by more than
+       60 dB.
    * - P4
      - The CI budget had no basis in measured run times and no owner; 250 CPU-minutes does
        not fit a 2-core machine's 120 minutes.

@@ -170,6 +170,7 @@ def main():
         for label, values in parts.items():
             print(f"threshold_{mode}_{label}_readings_db: " + " ".join(f"{value:.2f}" for value in values))
         print(f"threshold_{mode}_db = {threshold:.4g}")
+        print(f"threshold_{mode}_pin = {selftest.threshold_pin(tone, 1 << selftest.WEIGHT_FRACTION, 0, threshold)}")
         print(f"threshold_misses = {misses}")
         kept[f"{mode}_selftest"] = np.array(readings)
         kept[f"{mode}_threshold"] = np.array([threshold])

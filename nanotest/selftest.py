@@ -40,8 +40,9 @@ HALFBAND = (5858, 19756, 34831, 46834, 55008, 60289, 63944)
 HALFBAND_SHIFT = 16
 
 # analysis window over the 20 kHz residue: (1 - u)^20 with u = (2 i + 1 - N)^2 / N^2,
-# within 0.02 of the FFT's seven-term Blackman-Harris squared
-WINDOW_SAMPLES = 1024
+# within 0.02 of the FFT's seven-term Blackman-Harris squared. 2^19 cycles, since the
+# test-mode SNDR of 2^17 cycles scatters by about 1 dB from record to record.
+WINDOW_SAMPLES = 4096
 WARMUP_SAMPLES = 32
 WINDOW_FRACTION = 16
 
@@ -267,6 +268,12 @@ def sndr_db(tone, weight2, weight3, thd_power):
     residue_power = thd_power * 2.0 ** -48
     return 10 * math.log10(signal_power(tone, weight2 / (1 << WEIGHT_FRACTION),
                                         weight3 / (1 << WEIGHT_FRACTION)) / residue_power)
+
+
+def threshold_pin(tone, weight2, weight3, threshold_db):
+    """Value of the threshold pin for a self-test SNDR limit, with the stored weights."""
+    reference_power = signal_power(tone, weight2 / (1 << WEIGHT_FRACTION), weight3 / (1 << WEIGHT_FRACTION))
+    return min(round(reference_power * 2.0 ** 48 / 10 ** (threshold_db / 10)), (1 << POWER_BITS) - 1)
 
 
 def fft_sndr_db(bits):

@@ -36,30 +36,31 @@ def measured(residue):
 
 
 def sparse_record(shape, seed):
-    """Tones 32 bins of the window's record apart, clear of the transition, amplitudes from shape(f).
+    """Tones 32 bins of the window's record apart, amplitudes from shape(f).
 
     Returns the record and its in-band power, which the windowed measure must read exactly,
     since the tones lie well outside each other's window lobes.
     """
     generator = np.random.default_rng(seed)
-    frequency = np.arange(16, 2 ** 16, 32) / selftest.RECORD
-    amplitude = shape(frequency)
-    phase = 2 * np.pi * generator.random(frequency.size)
-    cycles = np.arange(CYCLES)
-    record = np.zeros(CYCLES)
-    for f, a, p in zip(frequency, amplitude, phase):
-        record += a * np.cos(2 * np.pi * f * cycles + p)
+    length = 2 * selftest.RECORD
+    frequency = np.fft.rfftfreq(length)
+    amplitude = np.zeros(frequency.size)
+    tones = np.arange(32, frequency.size - 1, 64)
+    amplitude[tones] = shape(frequency[tones])
+    bins = amplitude * np.exp(2j * np.pi * generator.random(frequency.size)) * length / 2
+    record = np.fft.irfft(bins, length)[:CYCLES]
     return record, float(np.sum(amplitude[frequency <= BAND_EDGE] ** 2) / 2)
 
 
 def dense_record(shape, seed):
     """Random-phase noise of every bin, and its in-band power from the windowed FFT of the window's cycles."""
     generator = np.random.default_rng(seed)
-    frequency = np.fft.rfftfreq(2 ** 18)
+    length = 2 * selftest.RECORD
+    frequency = np.fft.rfftfreq(length)
     amplitude = np.zeros(frequency.size)
     amplitude[1:-1] = shape(frequency[1:-1])
-    bins = amplitude * np.exp(2j * np.pi * generator.random(frequency.size)) * 2 ** 17
-    record = np.fft.irfft(bins, 2 ** 18)[:CYCLES]
+    bins = amplitude * np.exp(2j * np.pi * generator.random(frequency.size)) * length / 2
+    record = np.fft.irfft(bins, length)[:CYCLES]
     start = selftest.WARMUP_SAMPLES * selftest.OUTPUT_DECIMATION
     span = record[start:start + selftest.RECORD]
     window = spectrum.window(span.size)
@@ -72,12 +73,12 @@ def dense_record(shape, seed):
 # in the band), far above the 2^-16 grid that feeds them in
 SPARSE_SHAPES = [
     ("white", lambda f: np.full(f.size, 2e-5)),
-    ("flicker", lambda f: 1.4e-4 / np.sqrt(f * selftest.RECORD)),
+    ("flicker", lambda f: 1.4e-4 / np.sqrt(f * selftest.RECORD / 4)),
 ]
 DENSE_SHAPES = [
-    ("white", lambda f: np.full(f.size, 2e-5)),
-    ("second-order shaped", lambda f: 2e-3 * (2 * np.sin(np.pi * f)) ** 2),
-    ("flicker", lambda f: np.where(f >= 16 / 2 ** 18, 2e-5 / np.sqrt(f * 2 ** 18), 0.0)),
+    ("white", lambda f: np.full(f.size, 1e-5)),
+    ("second-order shaped", lambda f: 1e-3 * (2 * np.sin(np.pi * f)) ** 2),
+    ("flicker", lambda f: np.where(f >= 64 / 2 ** 20, 1e-5 / np.sqrt(f * 2 ** 18), 0.0)),
 ]
 
 
@@ -176,6 +177,18 @@ def test_selftest_tracks_the_fft_and_a_wrong_weight_reads_low(record):
     assert selftest.sndr_db(tone, selftest.quantize_weight(weight2), selftest.quantize_weight(weight3),
                             off.power) < 47
     assert result.passes(result.power) and not result.passes(result.power - 1)
+
+
+def test_threshold_pin_matches_the_reading(record):
+    bits, tone = record
+    weight2, weight3, _ = selftest.fit(bits, tone)
+    stored = selftest.quantize_weight(weight2), selftest.quantize_weight(weight3)
+    result = selftest.run(bits, tone, *stored)
+    reading = selftest.sndr_db(tone, *stored, result.power)
+    assert result.passes(selftest.threshold_pin(tone, *stored, reading - 0.01))
+    assert not result.passes(selftest.threshold_pin(tone, *stored, reading + 0.01))
+    # a -6 dBFS tone with unit weights: 0.125 of full scale squared
+    assert selftest.threshold_pin(tone, 1 << 16, 0, 70.0) == pytest.approx(0.125 * 2 ** 48 / 1e7, rel=5e-3)
 
 
 def test_garbled_records_fail(record):
