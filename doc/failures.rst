@@ -265,3 +265,26 @@ every cycle. clkb is now a nand2 of clk and en, which holds it high in power-dow
 powerdown at ff_hot reads 0.009 uA. clk drives the transistor next to ground, so the node
 between the two NMOS is pulled low at every clk high and keeps no charge from before. The
 phase gaps moved by less than 0.01 ns.
+
+Self-test threshold decided on records that scatter
+---------------------------------------------------
+
+The first self-test window held 1024 samples of the 20 kHz residue (2^17 cycles). The model
+bench's threshold check at ss_cold put 1 of 16 readings in fast mode and 3 of 16 in slow mode
+on the wrong side of the midway threshold, although every self-test reading lay within
+0.3 dB of the FFT of its own record. The cause was the test-mode record, not the band
+measure: a part's test-mode SNDR over 2^17 cycles scattered by about 1 dB from one noise
+seed to the next (1.08 dB standard deviation at the limit in slow mode), against about 2.4 dB
+between the two parts. The window now holds 4096 samples (2^19 cycles), which brought the
+scatter to 0.49 and 0.30 dB in slow mode and to 0.16 and 0.20 dB in fast mode at ss_cold, with
+no reading on the wrong side. The SNDR rows keep their 2^17-cycle analog records.
+
+Band-measure test below the grid it is fed on
+---------------------------------------------
+
+The estimator's first tests with second-order shaped and 1/f residues read 1.2 to 2.2 dB
+high and 6.5 dB low. Their in-band power was about 1e-13 of full scale squared, as small as
+the in-band part of the 2^-16 rounding that feeds a multi-bit residue into the reference
+path, and the sparse 1/f tones lay below one step of that grid. At about 1e-9 of full scale
+squared in the band, the level of the modulator's own test-mode residue, every case reads
+within 0.03 dB.

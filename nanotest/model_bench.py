@@ -121,14 +121,19 @@ def part_at(loop, target_db):
 
 def threshold_misses(loop, stim, tone):
     """Readings of a part at the limit and one 3 dB below on the wrong side of the midway threshold."""
-    readings = {}
+    readings, ffts = {}, {}
     for label, target in (("limit", SNDR_LIMIT_DB), ("below", SNDR_LIMIT_DB - THRESHOLD_STEP_DB)):
         part = part_at(loop, target)
-        readings[label] = [selftest_reading(dataclasses.replace(part, seed=seed), stim, tone)[1]
-                           for seed in SELFTEST_SEEDS]
+        measured = [selftest_reading(dataclasses.replace(part, seed=seed), stim, tone) for seed in SELFTEST_SEEDS]
+        readings[label] = [reading for _, reading, _, _ in measured]
+        ffts[label] = [fft for _, _, fft, _ in measured]
     threshold = (sum(readings["limit"]) / len(readings["limit"]) + sum(readings["below"]) / len(readings["below"])) / 2
     misses = sum(reading < threshold for reading in readings["limit"]) + sum(reading > threshold for reading in readings["below"])
-    return threshold, readings, misses
+
+    # records whose self-test and FFT fall on different sides: the band measure's own share
+    flips = sum((reading > threshold) != (fft > threshold)
+                for label in readings for reading, fft in zip(readings[label], ffts[label]))
+    return threshold, readings, misses, flips
 
 
 def main():
@@ -166,12 +171,13 @@ def main():
         print(f"selftest_error_{mode}_db = {spectrum.worst(errors, larger_is_better=False):.4g}")
         print(f"selftest_error_db = {spectrum.worst(errors, larger_is_better=False):.4g}")
 
-        threshold, parts, misses = threshold_misses(loop(found, fast, vref, temperature), stim, tone)
+        threshold, parts, misses, flips = threshold_misses(loop(found, fast, vref, temperature), stim, tone)
         for label, values in parts.items():
             print(f"threshold_{mode}_{label}_readings_db: " + " ".join(f"{value:.2f}" for value in values))
         print(f"threshold_{mode}_db = {threshold:.4g}")
         print(f"threshold_{mode}_pin = {selftest.threshold_pin(tone, 1 << selftest.WEIGHT_FRACTION, 0, threshold)}")
         print(f"threshold_misses = {misses}")
+        print(f"threshold_{mode}_decision_flips = {flips}")
         kept[f"{mode}_selftest"] = np.array(readings)
         kept[f"{mode}_threshold"] = np.array([threshold])
         kept[f"{mode}_limit_readings"] = np.array(parts["limit"])
