@@ -1,8 +1,8 @@
 // stimulus generator for ngspice's d_cosim: one input vector, one output vector,
 // since Verilator reorders separate ports
 module stimulus_cosim #(
-    parameter [23:0] WORD  = 24'd161702,
-    parameter [39:0] START = 40'd683555786
+    parameter [1:0]  TONE  = 2'd2,
+    parameter [39:0] START = 40'd683365632
 ) (
     input  [1:0] controls,
     output [1:0] flags
@@ -13,7 +13,7 @@ module stimulus_cosim #(
         .clk(controls[1]),
         .rst_n(controls[0]),
         .run(1'b1),
-        .word(WORD),
+        .tone(TONE),
         .start(START),
         .sine(),
         .stim(flags[1]),

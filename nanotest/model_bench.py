@@ -87,9 +87,8 @@ def loop(found, fast, vref, temperature, seed=1):
     )
 
 
-def stimulus_record(fast, frequency=1e3, amplitude=0.5):
-    clock = 1 / (model.FAST_PERIOD if fast else model.SLOW_PERIOD)
-    word = stimulus.frequency_word(frequency, clock)
+def stimulus_record(fast, amplitude=0.5):
+    word = stimulus.TONES["fast" if fast else "slow"]
     bits, tone, overload = stimulus.generate(word, stimulus.start_value(amplitude, word), selftest.RECORD_CYCLES)
     if overload[-1]:
         raise ValueError("the stimulus modulator overloads at the self-test level")

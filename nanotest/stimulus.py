@@ -14,6 +14,11 @@ COEFFICIENT_BITS = 8
 COEFFICIENTS = (12, 74, 205)
 OVERLOAD_LIMIT = 4 << FULL_SCALE_BITS
 
+# a21 words that the resonator's tone select offers, each four or fewer signed powers of two:
+# 1 kHz in fast mode, 1 kHz in slow mode, and a period near 512 cycles in fast mode
+TONES = {"fast": 6464, "slow": 103424, "track": 161792}
+TONE_SELECT = {"fast": 0, "slow": 1, "track": 2}
+
 
 def frequency_word(frequency, sample_rate):
     """Word a21 for a tone at frequency, with a12 = 2^-6."""

@@ -6,7 +6,7 @@ module stimulus_generator #(
     input  logic                             clk,
     input  logic                             rst_n,
     input  logic                             run,
-    input  logic [FREQUENCY_BITS-1:0]        word,
+    input  logic [1:0]                       tone,
     input  logic signed [RESONATOR_BITS-1:0] start,
     output logic signed [SINE_BITS-1:0]      sine,
     output logic                             stim,
@@ -18,7 +18,7 @@ module stimulus_generator #(
         .STATE_BITS(RESONATOR_BITS),
         .SINE_BITS(SINE_BITS)
     ) resonator (
-        .clk, .rst_n, .run, .word, .start, .sine
+        .clk, .rst_n, .run, .tone, .start, .sine
     );
 
     stimulus_modulator #(

@@ -1,6 +1,8 @@
 // Lossless two-integrator resonator in exact integer arithmetic, a12 = 2^-6.
 // Every update is a shear by a rounded function of the other state, so the map is
 // invertible on the integers and the orbit closes: the amplitude cannot drift.
+// a21 is one of three words of four or fewer signed powers of two, so the product is
+// three adds of shifted states in place of a multiplier.
 module stimulus_resonator #(
     parameter int FREQUENCY_BITS = 24,
     parameter int STATE_BITS     = 40,
@@ -11,7 +13,7 @@ module stimulus_resonator #(
     input  logic                         clk,
     input  logic                         rst_n,
     input  logic                         run,
-    input  logic [FREQUENCY_BITS-1:0]    word,
+    input  logic [1:0]                   tone,
     input  logic signed [STATE_BITS-1:0] start,
     output logic signed [SINE_BITS-1:0]  sine
 );
@@ -21,7 +23,17 @@ module stimulus_resonator #(
 
     logic signed [STATE_BITS-1:0] quadrature, state;
     logic signed [STATE_BITS:0]   quadrature_next, state_next;
-    logic signed [PRODUCT_BITS-1:0] product;
+    logic signed [PRODUCT_BITS-1:0] product, wide;
+
+    // a21 words: 1 kHz at 2.56 MHz (6464), 1 kHz at 640 kHz (103424), period near 512 (161792)
+    function automatic logic signed [PRODUCT_BITS-1:0] scaled(input logic signed [PRODUCT_BITS-1:0] value,
+                                                               input logic [1:0] select);
+        case (select)
+            2'd1:    return (value <<< 16) + (value <<< 15) + (value <<< 12) + (value <<< 10);
+            2'd2:    return (value <<< 17) + (value <<< 15) - (value <<< 11);
+            default: return (value <<< 12) + (value <<< 11) + (value <<< 8) + (value <<< 6);
+        endcase
+    endfunction
 
     function automatic logic signed [STATE_BITS-1:0] clamp(input logic signed [STATE_BITS:0] value);
         if (value > LIMIT) return LIMIT;
@@ -31,7 +43,8 @@ module stimulus_resonator #(
 
     always_comb begin
         quadrature_next = quadrature - ((state + (1 <<< (SHIFT - 1))) >>> SHIFT);
-        product = $signed({1'b0, word}) * clamp(quadrature_next);
+        wide = PRODUCT_BITS'(clamp(quadrature_next));
+        product = scaled(wide, tone);
         state_next = state + ((product + (1 <<< (FREQUENCY_BITS - 1))) >>> FREQUENCY_BITS);
     end
 

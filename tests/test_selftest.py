@@ -135,7 +135,7 @@ def test_output_samples_known_levels():
 
 
 def model_record(stimulus_gain=1.0, seed=1, input_error=1e-3):
-    word = stimulus.frequency_word(1e3, 2.56e6)
+    word = stimulus.TONES["fast"]
     stim, tone, _ = stimulus.generate(word, stimulus.start_value(0.5, word), CYCLES)
     loop = model.Loop(white_noise=1.8e-4, flicker=1.3e-11, input_error=input_error,
                       stimulus_gain=stimulus_gain, seed=seed)

@@ -2,7 +2,7 @@ module stimulus_check_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    logic [23:0] word;
+    logic [1:0] tone;
     logic signed [39:0] start;
     logic signed [23:0] sine;
     logic stim, overload;
@@ -10,13 +10,13 @@ module stimulus_check_tb;
     string path;
 
     stimulus_generator dut (
-        .clk, .rst_n, .run(1'b1), .word, .start, .sine, .stim, .overload
+        .clk, .rst_n, .run(1'b1), .tone, .start, .sine, .stim, .overload
     );
 
     initial begin
-        if (!$value$plusargs("word=%d", word) || !$value$plusargs("start=%d", start)
+        if (!$value$plusargs("tone=%d", tone) || !$value$plusargs("start=%d", start)
             || !$value$plusargs("cycles=%d", cycles) || !$value$plusargs("out=%s", path)) begin
-            $display("usage: +word=N +start=N +cycles=N +out=FILE");
+            $display("usage: +tone=N +start=N +cycles=N +out=FILE");
             $fatal(1);
         end
         out = $fopen(path, "w");
