@@ -7,6 +7,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/stimulus_resonator.sv rtl/stimulus_modulator.sv rtl/stimulus_generator.sv
+LOGIC_TOP := selftest
+LOGIC_RTL := $(RTL) rtl/serial_comb.sv rtl/bit_decimator.sv rtl/reference_decimator.sv \
+	rtl/power_divider.sv rtl/measurement.sv rtl/selftest.sv
 VERILATOR_WAIVERS := -Wno-DECLFILENAME -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC
 CHECKER := build/logic/check/check
 COSIM := build/logic/cosim/stimulus_cosim.so
