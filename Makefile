@@ -12,6 +12,8 @@ LOGIC_RTL := $(RTL) rtl/serial_comb.sv rtl/bit_decimator.sv rtl/reference_decima
 	rtl/power_divider.sv rtl/measurement.sv rtl/selftest.sv
 VERILATOR_WAIVERS := -Wno-DECLFILENAME -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC
 CHECKER := build/logic/check/check
+LOGIC_BENCH := build/logic/selftest/selftest_bench
+LOGIC_RESET := build/logic/reset/selftest_reset.vvp
 COSIM := build/logic/cosim/stimulus_cosim.so
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/integrator1.gds
@@ -29,12 +31,22 @@ build/netlist/%.spice: xschem/%.sch
 		-o $(abspath $(@D)) -N $(@F) $(abspath $<) >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-logic: $(CHECKER) $(COSIM)
+logic: $(CHECKER) $(COSIM) $(LOGIC_BENCH) $(LOGIC_RESET)
 
 $(CHECKER): tests/logic/stimulus_check_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	verilator --binary -j 1 -Wall $(VERILATOR_WAIVERS) --top-module stimulus_check_tb \
 		-Mdir $(@D) -o check $^ >/dev/null
+
+$(LOGIC_BENCH): tests/logic/selftest_bench.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	verilator --binary -j 2 -Wall $(VERILATOR_WAIVERS) --top-module selftest_bench \
+		-Mdir $(@D) -o $(@F) $^ >$(@D)/build.log 2>&1 || { tail -20 $(@D)/build.log; exit 1; }
+
+$(LOGIC_RESET): tests/logic/selftest_reset_tb.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s selftest_reset_tb -o $@ $^ >$(@D)/build.log 2>&1 \
+		|| { cat $(@D)/build.log; rm -f $@; exit 1; }
 
 # vlnggen names the library after the first .v file and builds in the current folder
 $(COSIM): benches/stimulus_cosim.v $(RTL)

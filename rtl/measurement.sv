@@ -8,7 +8,9 @@ module measurement #(
     parameter int WEIGHT_BITS    = 18,
     parameter int RESIDUE_BITS   = 24,
     parameter int FILTER_BITS    = 32,
-    parameter int POWER_BITS     = 40
+    parameter int POWER_BITS     = 40,
+    parameter int WINDOW_SAMPLES = 1024,
+    parameter int WARMUP_SAMPLES = 32
 ) (
     input  logic                             clk,
     input  logic                             rst_n,
@@ -28,16 +30,39 @@ module measurement #(
     localparam int PRODUCT_BITS = 64;
     localparam int TAPS = 7;
     localparam int STATES = 9;
-    localparam int FIRST_BITS = 51;
-    localparam int SECOND_BITS = 50;
+    localparam int WINDOW_LOG = $clog2(WINDOW_SAMPLES);
+    localparam int WINDOW_SHIFT = 2 * WINDOW_LOG - 16;
+    localparam int FIRST_BITS = RESIDUE_BITS + 16 + WINDOW_LOG + 1;
+    localparam int SECOND_BITS = 2 * RESIDUE_BITS - 8 + WINDOW_LOG;
     localparam int WINDOW_BITS = 17;
     localparam int DIFFERENCE_BITS = 40;
-    localparam int INDEX_BITS = 12;
+    localparam int INDEX_BITS = $clog2(2 * (WARMUP_SAMPLES + WINDOW_SAMPLES) + 2) + 1;
     localparam int MEAN_BITS = 24;
     localparam int SQUARE_BITS = 44;
-    localparam logic [INDEX_BITS-1:0] WINDOW_CENTRE = 12'd1087;
-    localparam logic [INDEX_BITS-1:0] WINDOW_FIRST = 12'd65;
-    localparam logic [INDEX_BITS-1:0] WINDOW_LAST = 12'd2111;
+
+    // band sample n is complete at residue 2 n + 1; its weight is made at residue 2 n
+    localparam logic [INDEX_BITS-1:0] WINDOW_CENTRE = INDEX_BITS'(2 * WARMUP_SAMPLES + WINDOW_SAMPLES - 1);
+    localparam logic [INDEX_BITS-1:0] WINDOW_FIRST = INDEX_BITS'(2 * WARMUP_SAMPLES + 1);
+    localparam logic [INDEX_BITS-1:0] WINDOW_LAST = INDEX_BITS'(2 * (WARMUP_SAMPLES + WINDOW_SAMPLES) - 1);
+    localparam logic signed [63:0] WINDOW_SCALE = 64'sd1 <<< (2 * WINDOW_LOG - 8);
+
+    function automatic longint window_total();
+        longint total, distance, square, power2, power4, power8, power16;
+        total = 0;
+        for (int i = 0; i < WINDOW_SAMPLES; i++) begin
+            distance = 2 * i + 1 - WINDOW_SAMPLES;
+            square = (longint'(WINDOW_SAMPLES) * WINDOW_SAMPLES - distance * distance) >>> WINDOW_SHIFT;
+            power2 = (square * square) >>> 16;
+            power4 = (power2 * power2) >>> 16;
+            power8 = (power4 * power4) >>> 16;
+            power16 = (power8 * power8) >>> 16;
+            total += (power16 * power4) >>> 16;
+        end
+        return total;
+    endfunction
+
+    localparam longint WINDOW_TOTAL = window_total();
+
     localparam logic signed [PRODUCT_BITS-1:0] RESIDUE_LIMIT = (64'sd1 <<< (RESIDUE_BITS - 1)) - 1;
     localparam logic signed [PRODUCT_BITS-1:0] POWER_LIMIT = (64'sd1 <<< POWER_BITS) - 1;
 
@@ -332,7 +357,7 @@ module measurement #(
             BASE_VALUE: base = PRODUCT_BITS'(value);
             BASE_FIRST: base = PRODUCT_BITS'(first_sum);
             BASE_SECOND: base = PRODUCT_BITS'(second_sum);
-            BASE_CONSTANT: base = 64'sd4096;
+            BASE_CONSTANT: base = WINDOW_SCALE;
             default: base = PRODUCT_BITS'(mean_square);
         endcase
         case (operand_select)
@@ -464,7 +489,7 @@ module measurement #(
                     saturated <= 1'b1;
             end
             if (write_first)
-                window <= WINDOW_BITS'(next >>> 4);
+                window <= WINDOW_BITS'(next >>> WINDOW_SHIFT);
             if (write_window)
                 window <= WINDOW_BITS'(next >>> 16);
             if (write_fourth)
@@ -482,7 +507,7 @@ module measurement #(
 
     power_divider #(
         .FIRST_BITS(FIRST_BITS), .SECOND_BITS(SECOND_BITS), .MEAN_BITS(MEAN_BITS),
-        .SQUARE_BITS(SQUARE_BITS)
+        .SQUARE_BITS(SQUARE_BITS), .DIVISOR(WINDOW_TOTAL)
     ) divider (
         .clk, .rst_n,
         .start(divide),

@@ -6,8 +6,8 @@ module power_divider #(
     parameter int SHIFT        = 16,
     parameter int MEAN_BITS    = 24,
     parameter int SQUARE_BITS  = 44,
-    parameter longint DIVISOR  = 52205968,
-    parameter int DIVISOR_BITS = 26
+    parameter longint DIVISOR  = 13050818,
+    parameter int DIVISOR_BITS = 27
 ) (
     input  logic                          clk,
     input  logic                          rst_n,

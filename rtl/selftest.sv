@@ -4,7 +4,9 @@ module selftest #(
     parameter int SINE_BITS      = 24,
     parameter int WEIGHT_BITS    = 18,
     parameter int POWER_BITS     = 40,
-    parameter int OUTPUT_BITS    = 23
+    parameter int OUTPUT_BITS    = 23,
+    parameter int WINDOW_SAMPLES = 1024,
+    parameter int WARMUP_SAMPLES = 32
 ) (
     input  logic                             clk,
     input  logic                             rst_n,
@@ -75,7 +77,7 @@ module selftest #(
 
     measurement #(
         .CHAIN_BITS(CHAIN_BITS), .REFERENCE_BITS(REFERENCE_BITS), .WEIGHT_BITS(WEIGHT_BITS),
-        .POWER_BITS(POWER_BITS)
+        .POWER_BITS(POWER_BITS), .WINDOW_SAMPLES(WINDOW_SAMPLES), .WARMUP_SAMPLES(WARMUP_SAMPLES)
     ) measure (
         .clk, .rst_n, .frame, .bit_sum, .second, .third, .weight2, .weight3,
         .power, .saturated, .done
