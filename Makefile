@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/integrator1.gds
 EXTRACTION := build/extraction/integrator1.spice
 
-.PHONY: all netlists logic layout extraction test pytest signoff pending main peaks plots crossings mismatch clean
+.PHONY: all netlists logic logic-reset layout extraction test pytest signoff pending main peaks plots crossings mismatch clean
 
 all: netlists logic layout extraction
 
@@ -47,6 +47,10 @@ $(LOGIC_RESET): tests/logic/selftest_reset_tb.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s selftest_reset_tb -o $@ $^ >$(@D)/build.log 2>&1 \
 		|| { cat $(@D)/build.log; rm -f $@; exit 1; }
+
+# the Icarus reset test of the self-test logic, printing unknown_outputs = N
+logic-reset: $(LOGIC_RESET)
+	vvp -n $(LOGIC_RESET)
 
 # vlnggen names the library after the first .v file and builds in the current folder
 $(COSIM): benches/stimulus_cosim.v $(RTL)
