@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/integrator1.gds
 EXTRACTION := build/extraction/integrator1.spice
 
-.PHONY: all netlists logic logic-reset layout extraction test pytest signoff pending main peaks plots crossings mismatch clean
+.PHONY: all netlists logic logic-bench logic-reset layout extraction test pytest signoff pending main peaks plots crossings mismatch clean
 
 all: netlists logic layout extraction
 
@@ -37,6 +37,8 @@ $(CHECKER): tests/logic/stimulus_check_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	verilator --binary -j 1 -Wall $(VERILATOR_WAIVERS) --top-module stimulus_check_tb \
 		-Mdir $(@D) -o check $^ >/dev/null
+
+logic-bench: $(LOGIC_BENCH)
 
 $(LOGIC_BENCH): tests/logic/selftest_bench.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
