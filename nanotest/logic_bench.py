@@ -17,7 +17,8 @@ import numpy as np
 
 from nanotest import model, selftest, stimulus
 
-BINARY = Path("build/logic/selftest/selftest_bench")
+ROOT = Path(__file__).resolve().parents[1]
+BINARY = ROOT / "build/logic/selftest/selftest_bench"
 SAMPLE_RATE = 2.56e6
 TONE = 1e3
 AMPLITUDE = 0.5
@@ -128,7 +129,7 @@ def replay(folder, binary=BINARY, timeout=600):
 
 
 def build():
-    done = subprocess.run(["make", "-s", str(BINARY)], capture_output=True, text=True)
+    done = subprocess.run(["make", "-s", "logic-bench"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"build of {BINARY} failed: {(done.stdout + done.stderr).strip()[-800:]}")
 
