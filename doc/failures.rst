@@ -265,3 +265,28 @@ every cycle. clkb is now a nand2 of clk and en, which holds it high in power-dow
 powerdown at ff_hot reads 0.009 uA. clk drives the transistor next to ground, so the node
 between the two NMOS is pulled low at every clk high and keeps no charge from before. The
 phase gaps moved by less than 0.01 ns.
+
+Resonator left at zero in the logic testbench
+---------------------------------------------
+
+The first logic testbench held rst_n low from time zero. Verilator sees no falling edge
+there, so the asynchronous reset never ran, the resonator kept a zero quadrature state in
+place of the start value, and the stim bits left the model's from cycle 12 on. The testbench
+now starts with rst_n high and pulses it low before run rises.
+
+Enumerated selects refused by Icarus
+------------------------------------
+
+Icarus stopped with "This assignment requires an explicit cast" wherever the measurement's
+sequencer set an enumerated base or operand select from a conditional expression. The
+selects are now 4-bit codes named by local parameters, and the one enumerated assignment
+left, the choice of an even or odd frame, is an if statement.
+
+Power from the wrong window sum
+-------------------------------
+
+The first measurement divided by 52,205,968, the sum of the weights of a 4096-sample window,
+while the model in this tree sums a 1024-sample window to 13,050,818. Every residue, band
+sample, weight and weighted sum matched the model, and only the mean, the mean square and
+the power differed. The divider's constant is now the sum that a constant function computes
+from WINDOW_SAMPLES at elaboration, so the window length is one parameter of the RTL.

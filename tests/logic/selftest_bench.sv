@@ -19,6 +19,7 @@ module selftest_bench;
     byte overloads [];
     longint expected [];
     int checks, failed, seen, handle, count;
+    longint done_cycle = -1;
     string folder;
 
     selftest dut (
@@ -105,6 +106,8 @@ module selftest_bench;
                     check($sformatf("sample %0d", seen), longint'(sample), expected[seen]);
                 seen++;
             end
+            if (done && done_cycle < 0)
+                done_cycle = k;
             bitout = bits[k][0];
             #4 clk = 1'b0;
             #5;
@@ -115,6 +118,7 @@ module selftest_bench;
         check("power", longint'(power), expected_power);
         check("pass", longint'(pass), expected_pass);
         check("saturated", longint'(saturated), expected_saturated);
+        $display("logic bench: done from cycle %0d", done_cycle);
         $display("logic bench: %0d checks, %0d failed", checks, failed);
         $finish;
     end
