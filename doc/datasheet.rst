@@ -117,6 +117,86 @@ Blocks
      - transmission-gate switches on the input, reference, v1 and phase-2 top-plate paths,
        single lvt NMOS on vcm nodes, cap_mim_m3_1 arrays
 
+Self-test logic
+---------------
+
+The self-test logic (top selftest, rtl/) holds the stimulus generator and the measurement
+of the bit that the modulator returns, and runs on clk. rst_n low loads the resonator's
+start value and clears every register. The first rising edge of clk with run high is
+cycle 0: the stim bit of cycle k is launched on rising edge k, and bitout is captured on
+the falling edge inside cycle k, so the bit of cycle k carries the stimulus of cycle k - 2.
+Every figure of the logic equals the project's bit-true model of the self-test chain
+exactly.
+
+The bit drives four integrators of 26 bits. The third feeds a sinc3 comb at 128, whose
+output is the converter's sample, and the fourth a sinc4 comb at 64. The resonator's sine,
+rounded to a full scale of 2^16, drives four integrators of 42 bits, read after inputs 60
+and 61 of every 64 by two more sinc4 combs, so the reference lies two and three cycles
+behind the bit's comb. Every comb is one subtractor that steps through its stages in turn.
+After each comb, a sequencer runs one frame of 46 or 47 steps on a shared 44 by 9 bit
+multiplier with a 64-bit accumulator: the residue (the bit's comb less w2 and w3 times the
+reference combs, saturated to 24 bits), the 7-tap droop compensation, one all-pass branch
+of the half-band filter and, every second frame, the half-band output, the window weight and
+the two weighted sums. After 32 warm-up samples and 1024 window samples at 20 kHz, a
+restoring divider by the fixed window sum gives the mean and the mean square, and power is
+their difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - the modulator's clock, 2.56 MHz in fast mode, 640 kHz in slow mode
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - run
+     - input
+     - high while the test runs
+   * - word[23:0], start[39:0]
+     - input
+     - resonator frequency word a21 and start value of its quadrature state
+   * - weight2[17:0], weight3[17:0]
+     - input
+     - stored weights, signed, 16 fractional bits
+   * - threshold[39:0]
+     - input
+     - THD+N power limit, in the units of power
+   * - bitout
+     - input
+     - the modulator's bit, 1 for positive
+   * - stim
+     - output
+     - stimulus bit
+   * - overload
+     - output
+     - the stimulus modulator overloaded, sticky
+   * - sample[22:0], sample_valid
+     - output
+     - sinc3 output, signed, full scale 2^21, valid for one cycle in every 128
+   * - power[39:0]
+     - output
+     - THD+N power in units of 2^-48 of full scale squared, valid with done
+   * - pass
+     - output
+     - power at most threshold, valid with done
+   * - saturated
+     - output
+     - the residue or the half-band output clipped, sticky
+   * - done
+     - output
+     - high from the end of the measurement until reset
+
+done rises at cycle 135,362 (52.9 ms in fast mode, 211.5 ms in slow mode). The residue
+path keeps running after done, so saturated also covers the residue and half-band samples
+that follow the window. Yosys with the typical Liberty (synth -flatten -noabc -booth,
+dfflibmap, abc -liberty) maps selftest to 18,348 cells and 157,052 um^2 of cell area, with
+2,118 flip-flops. The stimulus generator alone takes 6,570 cells and 49,081 um^2 by the same
+script.
+
 Results
 -------
 

@@ -65,7 +65,9 @@ integrator1 and SIGNOFF OPEN for nanotest). Rows marked open stand in signoff/pe
 | sndr_slow (dB), model | 76 min | 81.9 | 82.0 | 81.5 | 80.3 | met |
 | sndr_fast_stretch, sndr_slow_stretch (dB), model | 80 min | | | | | met at every corner |
 | selftest_error | 1 max | | | | | open: self-test logic not built |
-| logic_bench, logic_reset, flow rows | | | | | | open: self-test logic not built |
+| logic_bench (count) | 0 max | 0 | | | | met in signoff sim at tt, not yet in a CI run |
+| logic_reset (count) | 0 max | 0 | | | | met in signoff sim at tt, not yet in a CI run |
+| flow rows | | | | | | open: no stock-flow run yet |
 
 The 8 mismatch samples of wakeup_mismatch read signed errors of -0.88 to +1.46 mV (sigma
 0.79 mV). integrator1 passes the kit's DRC decks and LVS, and its layout fault (one Ci1 unit
@@ -80,7 +82,8 @@ is still over the 200 CPU-minutes that a 2-core machine needs (see signoff/pendi
 ## Commands
 
 ```
-make            # netlists from the xschem cells, the stimulus logic for the tests and for d_cosim
+make            # netlists from the xschem cells, the stimulus logic for the tests and for d_cosim,
+                # and the self-test logic's Verilator bench and Icarus reset test
 make test       # Python tests, signoff run on every configuration in signoff/, the open list
 ```
 
