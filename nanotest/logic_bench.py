@@ -19,9 +19,7 @@ from nanotest import model, selftest, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 BINARY = ROOT / "build/logic/selftest/selftest_bench"
-SAMPLE_RATE = 2.56e6
 TONE = 1e3
-AMPLITUDE = 0.5
 
 # cycles after the record before the final check; the next residue frame after a record of
 # whole 20 kHz samples starts 69 cycles after its end and must not count in the flag
@@ -41,12 +39,18 @@ class Case:
     seed: int
     threshold_above: bool
     poor_weights: bool = False
+    fast: bool = True
+    amplitude: float = 0.5
+    stored: tuple = None
 
 
 CASES = (
     Case("fast_seed1_pass", 1, True),
     Case("fast_seed2_fail", 2, False),
     Case("fast_seed3_saturated", 3, True, poor_weights=True),
+    Case("slow_seed4_pass", 4, True, fast=False),
+    # a stimulus at 0.95 of full scale overloads the loop, so no fit; w2 = 1, w3 = 0
+    Case("fast_seed5_overload", 5, False, amplitude=0.95, stored=(1 << selftest.WEIGHT_FRACTION, 0)),
 )
 
 
@@ -66,25 +70,29 @@ class Record:
     saturated: bool
 
 
-def fast_loop(seed):
-    """Fast mode with finite gains, a slewing first integrator, noise and a 1 mV input error."""
+def mode_loop(seed, fast=True):
+    """Finite gains, a slewing first integrator, noise and a 1 mV input error."""
+    period = model.FAST_PERIOD if fast else model.SLOW_PERIOD
     return model.Loop(
-        gain1=10 ** (72 / 20), gain2=10 ** (71.8 / 20), range1=1.0, range2=1.24,
-        slew_rate=3.94e6, time_constant=9.29e-9, settling_time=model.FAST_PERIOD / 2 - 10e-9,
+        period=period, gain1=10 ** (72 / 20), gain2=10 ** (71.8 / 20), range1=1.0, range2=1.24,
+        slew_rate=3.94e6, time_constant=9.29e-9, settling_time=period / 2 - 10e-9,
         input_error=1e-3, comparator_offset=18e-6, hysteresis=2e-6,
         white_noise=1.77e-4, flicker=1.33e-11, seed=seed,
     )
 
 
 def make_record(case, cycles=RECORD_CYCLES, extra=EXTRA_CYCLES):
-    word = stimulus.frequency_word(TONE, SAMPLE_RATE)
-    start = stimulus.start_value(AMPLITUDE, word)
+    word = stimulus.frequency_word(TONE, 1 / (model.FAST_PERIOD if case.fast else model.SLOW_PERIOD))
+    start = stimulus.start_value(case.amplitude, word)
     stim, tone, overload = stimulus.generate(word, start, cycles + extra)
-    output = model.run(fast_loop(case.seed), 2.0 * stim - 1, test=True)
+    output = model.run(mode_loop(case.seed, case.fast), 2.0 * stim - 1, test=True)
     bits = (np.asarray(output) > 0).astype(np.int64)
 
-    weight2, weight3, _ = selftest.fit(bits[:cycles], tone[:cycles])
-    weight2, weight3 = selftest.quantize_weight(weight2), selftest.quantize_weight(weight3)
+    if case.stored:
+        weight2, weight3 = case.stored
+    else:
+        weight2, weight3, _ = selftest.fit(bits[:cycles], tone[:cycles])
+        weight2, weight3 = selftest.quantize_weight(weight2), selftest.quantize_weight(weight3)
     if case.poor_weights:
         weight2, weight3 = -weight2, -weight3
     result = selftest.run(bits[:cycles], tone[:cycles], weight2, weight3)
@@ -148,7 +156,8 @@ def main():
                 if line.startswith("logic bench: ") and not SUMMARY.match(line):
                     print(f"{case.name}: {line[len('logic bench: '):]}")
             print(f"{case.name}: {failed} failed checks, power {record.power}, threshold "
-                  f"{record.threshold}, pass {int(record.passes)}, saturated {int(record.saturated)}")
+                  f"{record.threshold}, pass {int(record.passes)}, saturated {int(record.saturated)}, "
+                  f"overload {int(record.overload[-1])}")
             total += failed
     except (BenchError, selftest.SelftestError, OSError, subprocess.TimeoutExpired) as failure:
         print(f"logic bench: {failure}", file=sys.stderr)
