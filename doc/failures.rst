@@ -290,3 +290,23 @@ while the model in this tree sums a 1024-sample window to 13,050,818. Every resi
 sample, weight and weighted sum matched the model, and only the mean, the mean square and
 the power differed. The divider's constant is now the sum that a constant function computes
 from WINDOW_SAMPLES at elaboration, so the window length is one parameter of the RTL.
+
+Self-test logic over its cell budget
+------------------------------------
+
+The self-test logic was to stay well under 8,000 sky130_fd_sc_hd cells. Yosys maps the
+stimulus generator alone to 6,570 cells (7,673 without Booth encoding of its 24 by 40 bit
+multiplier), and the bit-true widths of the measurement hold 2,118 flip-flops, of which the
+reference path's integrators and combs at 42 bits take 588 and the half-band states 288.
+Most of them load under an enable, which costs a multiplexer each because the library has
+no flip-flop with both reset and enable. selftest maps to 18,348 cells, and the budget is
+not met. The measurement shares one 44 by 9 bit multiplier and every comb shares one
+subtractor across its stages, so a smaller design needs narrower words in the model or a
+smaller stimulus generator.
+
+Cell counts that took minutes
+-----------------------------
+
+Yosys's synth spent about 5 minutes on the stimulus generator alone in the generic abc pass
+(&fraig on the multiplier). The count now runs synth with -noabc and -booth, then dfflibmap
+and abc with the typical Liberty, and takes 27 s for the whole of selftest.
