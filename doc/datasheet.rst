@@ -125,16 +125,16 @@ of the bit that the modulator returns, and runs on clk. rst_n low loads the reso
 start value and clears every register. The first rising edge of clk with run high is
 cycle 0: the stim bit of cycle k is launched on rising edge k, and bitout is captured on
 the falling edge inside cycle k, so the bit of cycle k carries the stimulus of cycle k - 2.
-Every figure of the logic equals the project's bit-true model of the self-test chain
-exactly.
+The logic computes the integers of the project's bit-true model of the self-test chain
+(nanotest.selftest), which the logic bench checks on five test-mode records.
 
 The bit drives four integrators of 26 bits. The third feeds a sinc3 comb at 128, whose
 output is the converter's sample, and the fourth a sinc4 comb at 64. The resonator's sine,
 rounded to a full scale of 2^16, drives four integrators of 42 bits, read after inputs 60
 and 61 of every 64 by two more sinc4 combs, so the reference lies two and three cycles
 behind the bit's comb. Every comb is one subtractor that steps through its stages in turn.
-After each comb, a sequencer runs one frame of 46 or 47 steps on a shared 44 by 9 bit
-multiplier with a 64-bit accumulator: the residue (the bit's comb less w2 and w3 times the
+After each output of the bit's sinc4 comb, a sequencer runs one frame of 46 or 47 steps on
+a shared 44 by 9 bit multiplier with a 64-bit accumulator: the residue (the bit's comb less w2 and w3 times the
 reference combs, saturated to 24 bits), the 7-tap droop compensation, one all-pass branch
 of the half-band filter and, every second frame, the half-band output, the window weight and
 the two weighted sums. After 32 warm-up samples and 1024 window samples at 20 kHz, a
