@@ -144,6 +144,25 @@ their difference.
 .. list-table::
    :header-rows: 1
 
+   * - Steps
+     - Frame of an even residue
+     - Frame of an odd residue
+   * - 0 to 6
+     - residue
+     - residue
+   * - 7 to 20
+     - droop compensation
+     - droop compensation
+   * - 21 to 33
+     - second all-pass branch, three sections
+     - first all-pass branch, four sections, to step 37 with the half-band output
+   * - 34 to 45
+     - window weight of the coming band sample
+     - weighted sums of the band sample and its square, steps 38 to 46
+
+.. list-table::
+   :header-rows: 1
+
    * - Port
      - Direction
      - Description
