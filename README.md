@@ -88,7 +88,9 @@ make test       # Python tests, signoff run on every configuration in signoff/, 
 ```
 
 `python3 -m nanotest.logic_bench` replays test-mode records of the model through the self-test
-logic in Verilator, and `make logic-reset` runs the logic's reset test in Icarus. `make main` runs the whole modulator at tt once for each system bench and prints one table of
+logic in Verilator, and `make logic-reset` runs the logic's reset test in Icarus.
+
+`make main` runs the whole modulator at tt once for each system bench and prints one table of
 the rows at tt, each with the bench that printed it. `make layout` draws the first integrator
 in Magic (build/layout/integrator1.gds, never committed); `make` runs it too. Outside CI,
 `make peaks` runs test mode at ss_cold and prints the integrators' peaks, `make crossings`
