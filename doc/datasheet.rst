@@ -214,7 +214,8 @@ path keeps running after done, so saturated also covers the residue and half-ban
 that follow the window. Yosys with the typical Liberty (synth -flatten -noabc -booth,
 dfflibmap, abc -liberty) maps selftest to 18,348 cells and 157,052 um^2 of cell area, with
 2,118 flip-flops. The stimulus generator alone takes 6,570 cells and 49,081 um^2 by the same
-script.
+script. In signoff sim at tt, the logic bench took 6 s of CPU with its binary built and 16 s
+in a clean copy of the project, with the Verilator build; the reset test took 7 s.
 
 Results
 -------
