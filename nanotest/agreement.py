@@ -16,13 +16,13 @@ import numpy as np
 from nanotest import bitstream, blocks, model
 
 
+DECKS = (("ota", {"fast_mode": 1, "full": 0}), ("cycles", {"analog_cycles": 17, "test_cycles": 0}),
+         ("comparator", {"cycles": 16}))
+
+
 def dc_parameters(work, header, netlist):
     """OTA gains, the input-referred dc error and the comparator's offset and hysteresis, fast mode."""
-    made = [
-        blocks.write_deck("ota", work / "ota", header, netlist, {"fast_mode": 1, "full": 0}),
-        blocks.write_deck("cycles", work / "cycles", header, netlist, {"analog_cycles": 17, "test_cycles": 0}),
-        blocks.write_deck("comparator", work / "comparator", header, netlist, {"cycles": 16}),
-    ]
+    made = [blocks.write_deck(name, work / name, header, netlist, parameters) for name, parameters in DECKS]
     blocks.simulate_all(made)
     gains = blocks.ota(work / "ota")
     cycle = blocks.cycles(work / "cycles", blocks.environment("vref"))
@@ -85,7 +85,15 @@ def main(argv=None):
         vin_dc = blocks.environment("vin_dc")
         table = bitstream.read_table(arguments.table)
         work = Path(os.environ.get("SIGNOFF_DIR", ".")) / "agreement"
-        found = dc_parameters(work, blocks.header_text(Path(arguments.table).parent), blocks.netlist_path())
+        header, netlist = blocks.header_text(Path(arguments.table).parent), blocks.netlist_path()
+
+        # the five inputs at a corner share one set of block simulations
+        inputs = [header, netlist.read_text()] + [(blocks.DECKS / f"{name}.sp").read_text() + repr(parameters)
+                                                  for name, parameters in DECKS]
+        found, reused = blocks.shared(inputs, lambda: dc_parameters(work, header, netlist))
+        if reused:
+            print("agreement: block figures from an earlier run with the same corner, cells and decks",
+                  file=sys.stderr)
         loop = model.Loop(vref=vref, gain1=found["gain1"], gain2=found["gain2"], input_error=found["input_error"],
                           comparator_offset=found["comparator_offset"], hysteresis=found["hysteresis"])
         transistors, behaviour, difference = agreement(table, vdd, vref, vin_dc, arguments.settle_us * 1e-6, loop)

@@ -1,6 +1,9 @@
 """Block simulations that give the model its parameters at one corner and sample."""
 
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -89,6 +92,31 @@ def simulate(deck):
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"{deck.name}: {reason}; see {log}")
     return text
+
+
+def shared(inputs, compute, folder=ROOT / "build" / "cache"):
+    """compute(), or what it returned for the same inputs in an earlier run.
+
+    Runs at one corner that need the same block figures wait for the first of them rather
+    than simulate the same decks again. inputs must hold every text that the figures
+    depend on (header, cells, decks and their parameters).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    key = hashlib.sha256("\0".join(inputs).encode()).hexdigest()[:24]
+    stored = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            try:
+                return json.loads(stored.read_text()), True
+            except json.JSONDecodeError as error:
+                raise ParseError(f"{stored} is not readable: {error}") from None
+        found = compute()
+        partial = stored.with_suffix(".part")
+        partial.write_text(json.dumps(found))
+        partial.replace(stored)
+        return found, False
 
 
 def simulate_all(decks):

@@ -211,3 +211,23 @@ def test_agreement_prints_nothing_in_a_mismatch_sample(tmp_path, monkeypatch, ca
     captured = capsys.readouterr()
     assert "agreement_pct" not in captured.out
     assert "mismatch sample" in captured.err
+
+
+def test_shared_block_figures_are_computed_once_per_inputs(tmp_path):
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return {"gain1": 4000.0 + len(calls)}
+
+    first, reused = blocks.shared(["header", "cells"], compute, tmp_path)
+    assert (first, reused) == ({"gain1": 4001.0}, False)
+    again, reused = blocks.shared(["header", "cells"], compute, tmp_path)
+    assert (again, reused) == ({"gain1": 4001.0}, True)
+    other, reused = blocks.shared(["header", "other cells"], compute, tmp_path)
+    assert (other, reused, len(calls)) == ({"gain1": 4002.0}, False, 2)
+
+    for stored in tmp_path.glob("*.json"):
+        stored.write_text("{garbled")
+    with pytest.raises(blocks.ParseError):
+        blocks.shared(["header", "cells"], compute, tmp_path)
