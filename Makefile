@@ -7,6 +7,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/stimulus_resonator.sv rtl/stimulus_modulator.sv rtl/stimulus_generator.sv
+LOGIC_TOP := stimulus_generator
+LOGIC_RTL := $(RTL)
 VERILATOR_WAIVERS := -Wno-DECLFILENAME -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC
 CHECKER := build/logic/check/check
 COSIM := build/logic/cosim/stimulus_cosim.so
@@ -14,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/integrator1.gds
 EXTRACTION := build/extraction/integrator1.spice
 
-.PHONY: all netlists logic layout extraction test pytest signoff pending main peaks plots crossings mismatch clean
+.PHONY: all netlists logic layout extraction test pytest signoff pending main peaks plots crossings mismatch flow flow_plot clean
 
 all: netlists logic layout extraction
 
@@ -114,6 +116,14 @@ mismatch: all
 			--out build/signoff/mismatch/slow_$$corner | tee build/signoff/mismatch/slow_$$corner.log; \
 	done
 	$(PYTHON) -m nanotest.table figures build/signoff/mismatch/*.log
+
+# the logic through the stock OpenROAD flow, rebuilt only when its inputs change
+flow:
+	$(PYTHON) -m nanotest.flow --top $(LOGIC_TOP) --rtl $(LOGIC_RTL)
+
+flow_plot: flow
+	$(PYTHON_EXE) flow/layout_plot.py build/flow/results/sky130hd/logic/base/6_final.gds \
+		doc/plots/$(LOGIC_TOP)_layout.png
 
 clean:
 	rm -rf build

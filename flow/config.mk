@@ -1,0 +1,40 @@
+export PLATFORM = sky130hd
+export DESIGN_NAME = $(LOGIC_TOP)
+export DESIGN_NICKNAME = logic
+export VERILOG_FILES = $(LOGIC_RTL)
+export SDC_FILE = $(LOGIC_FLOW)/constraint.sdc
+
+# the stock reader rejects typed function headers, so the RTL goes through read_slang
+export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA = 1
+
+# yosys's generic abc pass spends minutes in &fraig on the multipliers, and the
+# liberty mapping that follows does the work anyway
+export SYNTH_ARGS = -noabc
+
+# the platform's latch map, and set/reset flip-flops for registers loaded under reset
+# (override, since the platform sets the variable after this file)
+override export LATCH_MAP_FILE = $(LOGIC_FLOW)/register_map.v
+export ABC_CLOCK_PERIOD_IN_PS = 390625
+
+# the flow repairs both Liberty corners, not only the typical one
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.5
+
+# the clock is slow, so placement needs neither timing nor routability passes
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+
+# each antenna pass after detailed routing repeats pin access and routing; the diodes
+# placed after global routing stay
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
+# no IR-drop analysis in the final report
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
