@@ -265,3 +265,29 @@ every cycle. clkb is now a nand2 of clk and en, which holds it high in power-dow
 powerdown at ff_hot reads 0.009 uA. clk drives the transistor next to ground, so the node
 between the two NMOS is pulled low at every clk high and keeps no charge from before. The
 phase gaps moved by less than 0.01 ns.
+
+Stock SystemVerilog reader refused the stimulus generator
+---------------------------------------------------------
+
+The flow's default reader (Yosys read_verilog -sv) stops with a syntax error at the first
+function that declares a typed return value and typed arguments (clamp in the resonator).
+The flow reads the RTL with Yosys's built-in read_slang instead (SYNTH_HDL_FRONTEND = slang).
+
+Synthesis stalled in the generic ABC pass
+-----------------------------------------
+
+The stock synthesis maps the design to generic gates with Yosys's default ABC script before
+it maps to the library. On the stimulus generator (21,677 AND nodes, mostly the resonator's
+40 by 24 multiplier) its &fraig -x step ran for more than 4 CPU-minutes without finishing.
+The generic pass is skipped (SYNTH_ARGS = -noabc), the library mapping does the work, and
+synthesis takes 19 s.
+
+Resonator registers loaded from a port under reset
+--------------------------------------------------
+
+The resonator loads its quadrature register from the start port while rst_n is low, so
+synthesis infers 40 flip-flops with asynchronous load ($_ALDFFE_PNP_). sky130_fd_sc_hd has no
+such cell, and the stock synthesis stopped at its final check with 40 unmapped cells. The
+flow's register map turns each into a set/reset flip-flop (dfbbp_1) whose set and reset are
+rst_n combined with the start bit by an or2 gate. Both stay inactive while rst_n is high, and
+start is held during a test, so the register behaves as written.
