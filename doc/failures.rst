@@ -288,6 +288,7 @@ Resonator registers loaded from a port under reset
 The resonator loads its quadrature register from the start port while rst_n is low, so
 synthesis infers 40 flip-flops with asynchronous load ($_ALDFFE_PNP_). sky130_fd_sc_hd has no
 such cell, and the stock synthesis stopped at its final check with 40 unmapped cells. The
-flow's register map turns each into a set/reset flip-flop (dfbbp_1) whose set and reset are
-rst_n combined with the start bit by an or2 gate. Both stay inactive while rst_n is high, and
-start is held during a test, so the register behaves as written.
+flow's register map turns each into a set/reset flip-flop (dfbbp_1) whose set and reset come
+from rst_n and the start bit through two gates. Both stay inactive while rst_n is high, and
+start is held during a test, so the register behaves as written. Loading start synchronously
+in the RTL would avoid the 40 large flip-flops and the gated set and reset.
