@@ -8,6 +8,9 @@ export SDC_FILE = $(LOGIC_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA = 1
 
+# abc wants its delay target in ps, and the stock reading of the SDC would give it ns
+export ABC_CLOCK_PERIOD_IN_PS = 390625
+
 # yosys's generic abc pass spends minutes in &fraig on the multipliers, and the
 # liberty mapping that follows does the work anyway
 export SYNTH_ARGS = -noabc
@@ -15,19 +18,20 @@ export SYNTH_ARGS = -noabc
 # the platform's latch map, and set/reset flip-flops for registers loaded under reset
 # (override, since the platform sets the variable after this file)
 override export LATCH_MAP_FILE = $(LOGIC_FLOW)/register_map.v
-export ABC_CLOCK_PERIOD_IN_PS = 390625
 
 # the flow repairs both Liberty corners, not only the typical one
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+# at 1.6 V the cold slow corner is the slower one
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.5
 
-# the clock is slow, so placement needs neither timing nor routability passes
+# timing-driven placement gains nothing at this clock, and routability-driven placement
+# left as many violations after the first detailed-routing pass
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 

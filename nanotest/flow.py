@@ -18,9 +18,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
-INPUTS = ("config.mk", "constraint.sdc", "corner_slack.tcl")
+CORNERS = ("slow", "fast")
+INPUTS = ("config.mk", "constraint.sdc", "register_map.v", "corner_slack.tcl")
 
 
 class FlowError(RuntimeError):
@@ -40,25 +39,37 @@ def fingerprint(top, rtl, threads):
     return digest.hexdigest()
 
 
-def run_flow(work, top, rtl, threads, log):
+def make(work, top, rtl, threads):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
-               f"LOGIC_FLOW={FLOW}", f"LOGIC_TOP={top}", f"LOGIC_RTL={' '.join(rtl)}",
-               f"NUM_CORES={threads}", "finish"]
+    return ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
+            f"LOGIC_FLOW={FLOW}", f"LOGIC_TOP={top}", f"LOGIC_RTL={' '.join(rtl)}", f"NUM_CORES={threads}"]
+
+
+def liberty(flow, corner):
+    """The corner's Liberty file as the design config gives it to the flow."""
+    name = f"{corner.upper()}_LIB_FILES"
+    result = subprocess.run(flow + ["-s", f"print-{name}"], capture_output=True, text=True)
+    match = re.search(rf"^{name}: (\S+)$", result.stdout, re.M)
+    if result.returncode or not match or not Path(match.group(1)).exists():
+        raise FlowError(f"no {name} from the design config:\n{result.stdout}{result.stderr}")
+    return match.group(1)
+
+
+def run_flow(flow, log):
     with open(log, "w") as stream:
-        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=flow_home)
+        result = subprocess.run(flow + ["finish"], stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode:
         tail = Path(log).read_text(errors="replace").splitlines()[-30:]
         raise FlowError("the flow failed (make exit {}), end of {}:\n{}".format(result.returncode, log, "\n".join(tail)))
 
 
-def corner_slack(work, corner):
+def corner_slack(work, corner, library):
     dirs = folders(work)
     report = dirs["reports"] / f"6_slack_{corner}.rpt"
     report.unlink(missing_ok=True)
-    environment = dict(os.environ, CORNER_LIB=str(LIBERTY / CORNERS[corner]), RESULTS_DIR=str(dirs["results"]),
+    environment = dict(os.environ, CORNER_LIB=library, RESULTS_DIR=str(dirs["results"]),
                        LOGIC_SDC=str(FLOW / "constraint.sdc"), REPORT=str(report))
     log = dirs["logs"] / f"6_slack_{corner}.log"
     with open(log, "w") as stream:
@@ -91,6 +102,15 @@ def route_violations(work):
     return listed
 
 
+def antenna_violations(work):
+    """Nets that break the antenna rule in the flow's check after detailed routing."""
+    log = folders(work)["logs"] / "5_2_route.log"
+    counts = re.findall(r"Found (\d+) net violations", log.read_text())
+    if not counts:
+        raise FlowError(f"no antenna check in {log}")
+    return int(counts[-1])
+
+
 def cell_usage(work):
     """Cell count and area of the logic, from report_cell_usage in the final report."""
     log = folders(work)["logs"] / "6_report.log"
@@ -118,21 +138,22 @@ def main():
     work = Path(args.work).resolve()
     rtl = [str(Path(name).resolve()) for name in args.rtl]
     try:
+        flow = make(work, args.top, rtl, args.threads)
         stamp = work / "inputs.sha256"
         wanted = fingerprint(args.top, rtl, args.threads)
         if not stamp.exists() or stamp.read_text() != wanted:
             shutil.rmtree(work, ignore_errors=True)
             work.mkdir(parents=True)
             start = time.monotonic()
-            run_flow(work, args.top, rtl, args.threads, work / "flow.log")
+            run_flow(flow, work / "flow.log")
             usage = resource.getrusage(resource.RUSAGE_CHILDREN)
             print(f"flow of {args.top}: {time.monotonic() - start:.0f} s wall, "
                   f"{usage.ru_utime + usage.ru_stime:.0f} s CPU, {args.threads} threads")
             stamp.write_text(wanted)
 
-        figures = {"route_violations": route_violations(work)}
+        figures = {"route_violations": route_violations(work), "antenna_violations": antenna_violations(work)}
         for corner in CORNERS:
-            setup, hold = corner_slack(work, corner)
+            setup, hold = corner_slack(work, corner, liberty(flow, corner))
             figures[f"setup_slack_{corner}_ns"] = setup
             figures[f"hold_slack_{corner}_ns"] = hold
         figures["cell_count"], figures["area_um2"] = cell_usage(work)
