@@ -292,3 +292,17 @@ flow's register map turns each into a set/reset flip-flop (dfbbp_1) whose set an
 from rst_n and the start bit through two gates. Both stay inactive while rst_n is high, and
 start is held during a test, so the register behaves as written. Loading start synchronously
 in the RTL would avoid the 40 large flip-flops and the gated set and reset.
+
+Flow run above its CPU budget
+-----------------------------
+
+The first complete run of the stimulus generator (7,221 cells, 2 threads) took 20.5
+CPU-minutes and 11.4 minutes of wall time. Detailed routing's pin access alone costs about
+2.5 CPU-minutes (135 s on one thread) and runs once in global routing and once in detailed
+routing, and the antenna repair after detailed routing added a third pin access and a second
+routing pass, about 6.5 CPU-minutes. The flow now skips that repair (the diodes inserted
+after global routing stay, and the count of nets that still break the antenna rule is
+printed as antenna_violations), places without the timing- and routability-driven passes and
+runs no IR-drop analysis. A run of 7,432 cells takes 16.3 CPU-minutes and 9.1 minutes of
+wall time, of which 3.2 and 11.1 CPU-minutes are global and detailed routing, so it stays
+above the 5 CPU-minutes aimed at for 5,000 cells.
