@@ -7,6 +7,7 @@ the constraint file.
 
 import argparse
 import hashlib
+import math
 import os
 import re
 import resource
@@ -84,6 +85,9 @@ def corner_slack(work, corner, library):
         if not match:
             raise FlowError(f"no {key} in {report}")
         values[key] = float(match.group(1))
+        # OpenSTA reports a huge slack where no path is constrained
+        if not math.isfinite(values[key]) or abs(values[key]) > 1e6:
+            raise FlowError(f"{key} of {match.group(1)} in {report}: no constrained path")
     return values["setup_slack"], values["hold_slack"]
 
 
@@ -116,7 +120,7 @@ def cell_usage(work):
     log = folders(work)["logs"] / "6_report.log"
     if not log.exists():
         raise FlowError(f"no final report {log}")
-    rows = dict()
+    rows = {}
     for name, count, area in re.findall(r"^\s+([A-Za-z][A-Za-z -]*?)\s+(\d+)\s+([\d.]+)\s*$", log.read_text(), re.M):
         rows.setdefault(name, (int(count), float(area)))
     for name in ("Total", "Fill cell", "Tap cell"):
@@ -157,7 +161,9 @@ def main():
             figures[f"setup_slack_{corner}_ns"] = setup
             figures[f"hold_slack_{corner}_ns"] = hold
         figures["cell_count"], figures["area_um2"] = cell_usage(work)
-
+    except OSError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
