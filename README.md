@@ -90,10 +90,14 @@ in Magic (build/layout/integrator1.gds, never committed); `make` runs it too. Ou
 `make peaks` runs test mode at ss_cold and prints the integrators' peaks, `make crossings`
 runs each block's shortest bench at corners that cross the locked ones, `make mismatch` runs
 the 8 mismatch samples at the extreme corners and in slow mode, and `make plots` draws the
-datasheet's plots.
+datasheet's plots. `make flow` takes the logic (LOGIC_TOP and LOGIC_RTL in the Makefile)
+through the stock OpenROAD flow for sky130hd in build/flow, rebuilding only when its inputs
+change, and prints the figures of the flow bench. `make flow_plot` draws the routed block into
+doc/plots from the flow's GDS.
 
 The project needs `signoff`, the sign-off command of this machine, together with xschem,
 ngspice 45, Verilator, Icarus Verilog, Magic, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy,
-Matplotlib and pytest. `.ci/run` installs the Python packages and the Debian packages it uses. The last line
+Matplotlib and pytest, and for the logic's layout OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout's
+Python module in `$PYTHON_EXE`. `.ci/run` installs the Python packages and the Debian packages it uses. The last line
 of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the open list in signoff/pending, which `make test` prints.
