@@ -304,5 +304,8 @@ routing pass, about 6.5 CPU-minutes. The flow now skips that repair (the diodes 
 after global routing stay, and the count of nets that still break the antenna rule is
 printed as antenna_violations), places without the timing- and routability-driven passes and
 runs no IR-drop analysis. A run of 7,432 cells takes 16.3 CPU-minutes and 9.1 minutes of
-wall time, of which 3.2 and 11.1 CPU-minutes are global and detailed routing, so it stays
-above the 5 CPU-minutes aimed at for 5,000 cells.
+wall time on 2 threads, of which 3.2 and 11.1 CPU-minutes are global and detailed routing,
+so it stays above the 5 CPU-minutes aimed at for 5,000 cells. One thread took as much CPU
+time (16.9 minutes) and twice the wall time, and a denser floorplan (50 % utilization,
+placement density 0.65) made the first routing pass slower (3,241 violations and 3.2
+CPU-minutes, against 2,714 and 2.6).
