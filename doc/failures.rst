@@ -308,4 +308,4 @@ wall time on 2 threads, of which 3.2 and 11.1 CPU-minutes are global and detaile
 so it stays above the 5 CPU-minutes aimed at for 5,000 cells. One thread took as much CPU
 time (16.9 minutes) and twice the wall time, and a denser floorplan (50 % utilization,
 placement density 0.65) made the first routing pass slower (3,241 violations and 3.2
-CPU-minutes, against 2,714 and 2.6).
+CPU-minutes, against 2,714 and 2.2).
