@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/integrator1.gds
 EXTRACTION := build/extraction/integrator1.spice
 
-.PHONY: all netlists logic logic-bench logic-reset layout extraction test pytest signoff pending main peaks plots model-plots crossings mismatch clean
+.PHONY: all netlists logic logic-bench logic-reset layout extraction test pytest signoff pending main peaks plots model-plots crossings mismatch flow flow_plot clean
 
 all: netlists logic layout extraction
 
@@ -135,6 +135,14 @@ mismatch: all
 			--out build/signoff/mismatch/slow_$$corner | tee build/signoff/mismatch/slow_$$corner.log; \
 	done
 	$(PYTHON) -m nanotest.table figures build/signoff/mismatch/*.log
+
+# the logic through the stock OpenROAD flow, rebuilt only when its inputs change
+flow:
+	$(PYTHON) -m nanotest.flow --top $(LOGIC_TOP) --rtl $(LOGIC_RTL)
+
+flow_plot: flow
+	$(PYTHON_EXE) flow/layout_plot.py build/flow/results/sky130hd/logic/base/6_final.gds \
+		doc/plots/$(LOGIC_TOP)_layout.png
 
 clean:
 	rm -rf build

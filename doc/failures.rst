@@ -333,3 +333,47 @@ Cell counts that took minutes
 Yosys's synth spent about 5 minutes on the stimulus generator alone in the generic abc pass
 (&fraig on the multiplier). The count now runs synth with -noabc and -booth, then dfflibmap
 and abc with the typical Liberty, and takes 27 s for the whole of selftest.
+
+Stock SystemVerilog reader refused the stimulus generator
+---------------------------------------------------------
+
+The flow's default reader (Yosys read_verilog -sv) stops with a syntax error at the first
+function that declares a typed return value and typed arguments (clamp in the resonator).
+The flow reads the RTL with Yosys's built-in read_slang instead (SYNTH_HDL_FRONTEND = slang).
+
+Synthesis stalled in the generic ABC pass
+-----------------------------------------
+
+The stock synthesis maps the design to generic gates with Yosys's default ABC script before
+it maps to the library. On the stimulus generator (21,677 AND nodes, mostly the resonator's
+40 by 24 multiplier) its &fraig -x step ran for more than 4 CPU-minutes without finishing.
+The generic pass is skipped (SYNTH_ARGS = -noabc), the library mapping does the work, and
+synthesis takes 19 s.
+
+Resonator registers loaded from a port under reset
+--------------------------------------------------
+
+The resonator loads its quadrature register from the start port while rst_n is low, so
+synthesis infers 40 flip-flops with asynchronous load ($_ALDFFE_PNP_). sky130_fd_sc_hd has no
+such cell, and the stock synthesis stopped at its final check with 40 unmapped cells. The
+flow's register map turns each into a set/reset flip-flop (dfbbp_1) whose set and reset come
+from rst_n and the start bit through two gates. Both stay inactive while rst_n is high, and
+start is held during a test, so the register behaves as written. Loading start synchronously
+in the RTL would avoid the 40 large flip-flops and the gated set and reset.
+
+Flow run above its CPU budget
+-----------------------------
+
+The first complete run of the stimulus generator (7,221 cells, 2 threads) took 20.5
+CPU-minutes and 11.4 minutes of wall time. Detailed routing's pin access alone costs about
+2.5 CPU-minutes (135 s on one thread) and runs once in global routing and once in detailed
+routing, and the antenna repair after detailed routing added a third pin access and a second
+routing pass, about 6.5 CPU-minutes. The flow now skips that repair (the diodes inserted
+after global routing stay, and the count of nets that still break the antenna rule is
+printed as antenna_violations), places without the timing- and routability-driven passes and
+runs no IR-drop analysis. A run of 7,432 cells takes 16.3 CPU-minutes and 9.1 minutes of
+wall time on 2 threads, of which 3.2 and 11.1 CPU-minutes are global and detailed routing,
+so it stays above the 5 CPU-minutes aimed at for 5,000 cells. One thread took as much CPU
+time (16.9 minutes) and twice the wall time, and a denser floorplan (50 % utilization,
+placement density 0.65) made the first routing pass slower (3,241 violations and 3.2
+CPU-minutes, against 2,714 and 2.2).
