@@ -120,26 +120,35 @@ Blocks
 Self-test logic
 ---------------
 
-The self-test logic (top selftest, rtl/) holds the stimulus generator and the measurement
-of the bit that the modulator returns, and runs on clk. rst_n low loads the resonator's
-start value and clears every register. The first rising edge of clk with run high is
-cycle 0: the stim bit of cycle k is launched on rising edge k, and bitout is captured on
-the falling edge inside cycle k, so the bit of cycle k carries the stimulus of cycle k - 2.
-The logic computes the integers of the project's bit-true model of the self-test chain
-(nanotest.selftest), which the logic bench checks on five test-mode records.
+The self-test logic (top module ``selftest`` in rtl/) runs on clk beside the modulator. With
+test high, its stimulus generator drives stim, and the logic takes bitout back on every
+falling edge of clk. A lossless resonator in exact integer arithmetic (a12 = 2^-6, a21 from
+the tone select, amplitude from the start value) makes a 24-bit sine, and a third-order
+one-bit modulator encodes it as stim with an in-band SQNR of at least 95 dB. Each a21 word is
+a sum of four or fewer signed powers of two, so the resonator needs adders and no multiplier.
+The stim bit of cycle k is launched on rising edge k, and the bit captured on the falling edge
+inside cycle k carries the stimulus of cycle k - 2. rst_n low loads the start value and clears
+every register, and the first rising edge of clk with run high is cycle 0 of the record.
 
-The bit drives four integrators of 26 bits. The third feeds a sinc3 comb at 128, whose
-output is the converter's sample, and the fourth a sinc4 comb at 64. The resonator's sine,
-rounded to a full scale of 2^16, drives four integrators of 42 bits, read after inputs 60
-and 61 of every 64 by two more sinc4 combs, so the reference lies two and three cycles
-behind the bit's comb. Every comb is one subtractor that steps through its stages in turn.
-After each output of the bit's sinc4 comb, a sequencer runs one frame of 46 or 47 steps on
-a shared 44 by 9 bit multiplier with a 64-bit accumulator: the residue (the bit's comb less w2 and w3 times the
-reference combs, saturated to 24 bits), the 7-tap droop compensation, one all-pass branch
-of the half-band filter and, every second frame, the half-band output, the window weight and
-the two weighted sums. After 32 warm-up samples and 1024 window samples at 20 kHz, a
-restoring divider by the fixed window sum gives the mean and the mean square, and power is
-their difference.
+The bit drives four integrators of 26 bits. The first three, sampled every 128 cycles and
+followed by three combs, give the converter's output (sinc3 at 128, 20 kHz in fast mode),
+and the fourth feeds a sinc4 comb at 64 (40 kHz). The resonator's sine, rounded to a full
+scale of 2^16, drives four integrators of 42 bits, read two and three cycles before the
+bit's comb input by two more sinc4 combs, so the reference lies exactly z^-2 and z^-3 behind
+the bit. Every comb is one subtractor that steps through its stages in turn. After each
+output of the bit's sinc4 comb, a sequencer runs one frame on a shared 44 by 9 bit
+multiplier with a 64-bit accumulator: the residue (the bit's comb less w2 and w3 times the
+reference combs, saturated to 24 bits), the 7-tap droop compensation, one all-pass branch of
+the half-band filter and, every second frame, the half-band output, the window weight and
+the two weighted sums. The compensation flattens the sinc4 droop (3.65 dB at 10 kHz) to
+within 0.05 dB. The half-band, a fifteenth-order elliptic built as two branches of
+first-order all-pass sections at 20 kHz, decimates by 2 with its transition from 9.75 to
+10.25 kHz and 63 dB of stopband. The band-limited residue is weighted with (1 - u)^20, where
+u = ((2i + 1 - N)/N)^2 over the N samples of the window, which lies within 0.02 of the FFT's
+seven-term Blackman-Harris window squared. After 32 warm-up samples and the 4096 window
+samples at 20 kHz (2^19 cycles), a restoring divider by the fixed window sum gives the
+weighted mean and mean square, and power is their difference, so the offset is removed. All
+of it scales with clk, so slow mode measures its own 2.5 kHz band.
 
 .. list-table::
    :header-rows: 1
@@ -175,9 +184,13 @@ their difference.
    * - run
      - input
      - high while the test runs
-   * - word[23:0], start[39:0]
+   * - tone[1:0]
      - input
-     - resonator frequency word a21 and start value of its quadrature state
+     - resonator word a21: 0 for 1 kHz at 2.56 MHz (6464), 1 for 1 kHz at 640 kHz (103424),
+       2 for a period of 511.9 cycles (161792)
+   * - start[39:0]
+     - input
+     - start value of the resonator's quadrature state, which sets the amplitude
    * - weight2[17:0], weight3[17:0]
      - input
      - stored weights, signed, 16 fractional bits
@@ -209,13 +222,29 @@ their difference.
      - output
      - high from the end of the measurement until reset
 
-done rises at cycle 135,362 (52.9 ms in fast mode, 211.5 ms in slow mode). The residue
-path keeps running after done, so saturated also covers the residue and half-band samples
-that follow the window. Yosys with the typical Liberty (synth -flatten -noabc -booth,
-dfflibmap, abc -liberty) maps selftest to 18,348 cells and 157,052 um^2 of cell area, with
-2,118 flip-flops. The stimulus generator alone takes 6,570 cells and 49,081 um^2 by the same
-script. In signoff sim at tt, the logic bench took 6 s of CPU with its binary built and 16 s
-in a clean copy of the project, with the Verilator build; the reset test took 7 s.
+A test runs from reset and takes WINDOW_CYCLES cycles (DONE_FAST in fast mode, DONE_SLOW in
+slow mode) until done rises. The residue path keeps running after done, so saturated also
+covers the residue and half-band samples that follow the window.
+
+Weights and threshold
+~~~~~~~~~~~~~~~~~~~~~
+
+The weights are fitted per part by least squares on decimated signals. A first test
+records the sinc3 output over the window, and nanotest.selftest.fit fits w2, w3 and an
+offset to the sinc3 of the two delayed sines, which the bit-true model of the stimulus
+generator computes from the tone select and start value. The weights are stored as 18-bit
+numbers with 16 fractional bits, and a second test with them gives the THD+N power. The
+self-test SNDR is the power of the fitted sine over the THD+N power, and the threshold pin
+holds the power that a part at the threshold SNDR reads (nanotest.selftest.threshold_pin),
+so pass means a THD+N power at or below it.
+
+The threshold comes from the model bench. A part at the SNDR limit (76 dB with an analog
+input at -6 dBFS) and one 3 dB below it read about 2 to 2.5 dB apart in test mode, since
+test mode is 5 to 7 dB noisier than an analog input, and the threshold lies midway between
+their mean readings. Test-mode records of 2^17 cycles scattered by about 1 dB from one noise
+seed to the next, mostly through the OTA's 1/f noise, so the window holds 2^19 cycles.
+
+CELLS_AND_CPU
 
 Results
 -------
