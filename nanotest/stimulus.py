@@ -5,9 +5,13 @@ import math
 import numpy as np
 
 FULL_SCALE_BITS = 20
-STATE_BITS = 28
+# the modulator's states reach 2^20.2 at half scale, and x3 must be able to pass the
+# overload limit by the sine's 2^20
+STATE_BITS = 24
 GUARD_BITS = 10
-RESONATOR_BITS = 40
+# the quadrature peaks near 2^32.6 at 0.95 of full scale (fast tone), the sine state at 2^30
+QUADRATURE_BITS = 34
+RESONATOR_BITS = 31
 FREQUENCY_BITS = 24
 RESONATOR_SHIFT = 6
 COEFFICIENT_BITS = 8
@@ -37,13 +41,18 @@ def _clamp(value, bits=STATE_BITS):
     return max(-limit, min(limit, value))
 
 
+def _wrap(value, bits):
+    half = 1 << (bits - 1)
+    return ((value + half) & ((1 << bits) - 1)) - half
+
+
 def _round_shift(value, shift):
     return (value + (1 << (shift - 1))) >> shift
 
 
 def generate(word, start, cycles):
     """Stimulus bits (0/1), the multi-bit sine and the overload flag after each cycle."""
-    quadrature, state = start, 0
+    quadrature, state = _wrap(start, QUADRATURE_BITS), 0
     x1 = x2 = x3 = 0
     overload = False
     bits = np.zeros(cycles, dtype=np.int8)
@@ -65,7 +74,7 @@ def generate(word, start, cycles):
         bits[cycle], tone[cycle], flags[cycle] = bit, sine, overload
 
         # lossless resonator
-        quadrature = _clamp(quadrature - _round_shift(state, RESONATOR_SHIFT), RESONATOR_BITS)
+        quadrature = _clamp(quadrature - _round_shift(state, RESONATOR_SHIFT), QUADRATURE_BITS)
         state = _clamp(state + _round_shift(word * quadrature, FREQUENCY_BITS), RESONATOR_BITS)
     return bits, tone, flags
 

@@ -15,7 +15,7 @@ module stimulus_generator #(
 
     stimulus_resonator #(
         .FREQUENCY_BITS(FREQUENCY_BITS),
-        .STATE_BITS(RESONATOR_BITS),
+        .START_BITS(RESONATOR_BITS),
         .SINE_BITS(SINE_BITS)
     ) resonator (
         .clk, .rst_n, .run, .tone, .start, .sine
