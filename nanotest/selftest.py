@@ -22,7 +22,7 @@ WEIGHT_FRACTION = 16
 RESIDUE_SHIFT = 28       # residue in units of 2^-28 of full scale
 RESIDUE_BITS = 24
 # half-band states, two's complement: the branches' L1 norms (4.35 and 3.68) hold every
-# node of a saturated residue below 2^26.7
+# node of a saturated residue below 2^26.4
 FILTER_BITS = 30
 POWER_BITS = 40          # THD+N power in units of 2^-48 of full scale squared
 SQUARE_SHIFT = 8
@@ -32,9 +32,13 @@ OUTPUT_BITS = 23         # sinc3 sample
 OUTPUT_DECIMATION = 128
 COMB_DECIMATION = 64
 
-# droop compensation of sinc4 at 64 up to the band edge, 2^-12 units
-COMPENSATION = (-55, 403, -1818, 7035, -1818, 403, -55)
+# droop compensation of sinc4 at 64 up to the band edge, 2^-12 units: the least-squares fit
+# to the inverse droop over 0 to 10 kHz, flat within 0.046 dB. The output of residue n
+# is taken from residues n - 1 to n - 5, a delay of three that keeps the half-band's
+# decimation phase where the self-test figures were set.
+COMPENSATION = (225, -1498, 6651, -1498, 225)
 COMPENSATION_SHIFT = 12
+COMPENSATION_DELAY = 1
 
 # elliptic half-band of order 15 as two all-pass branches in z^2, 2^-16 units: transition
 # 9.75 to 10.25 kHz at the 40 kHz rate (fast mode), 63 dB of stopband
@@ -133,7 +137,8 @@ def residue(level, sine, weight2, weight3):
 
 def compensate(samples):
     taps = len(COMPENSATION)
-    padded = np.concatenate([np.zeros(taps - 1, dtype=np.int64), samples])
+    padded = np.concatenate([np.zeros(taps - 1 + COMPENSATION_DELAY, dtype=np.int64),
+                             samples[:len(samples) - COMPENSATION_DELAY]])
     total = sum(coefficient * padded[taps - 1 - i:taps - 1 - i + len(samples)]
                 for i, coefficient in enumerate(COMPENSATION))
     return total >> COMPENSATION_SHIFT

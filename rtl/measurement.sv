@@ -1,7 +1,7 @@
 // Residue, droop compensation, half-band, window and power on one shared multiplier.
 // Every step computes product = base + operand * digit with a 9-bit signed digit, so a
 // product of a wide word and a short one is built by Horner's rule over 8-bit digits.
-// A residue frame is 47 steps, inside the 64 cycles between residues.
+// A residue frame is 43 steps, inside the 64 cycles between residues.
 module measurement #(
     parameter int CHAIN_BITS     = 26,
     parameter int REFERENCE_BITS = 42,
@@ -28,7 +28,7 @@ module measurement #(
     localparam int OPERAND_BITS = 44;
     localparam int DIGIT_BITS = 9;
     localparam int PRODUCT_BITS = 64;
-    localparam int TAPS = 7;
+    localparam int TAPS = 5;
     localparam int STATES = 9;
     localparam int WINDOW_LOG = $clog2(WINDOW_SAMPLES);
     localparam int WINDOW_SHIFT = 2 * WINDOW_LOG - 16;
@@ -104,10 +104,9 @@ module measurement #(
 
     function automatic int compensation(input int tap);
         case (tap)
-            0, 6: return -55;
-            1, 5: return 403;
-            2, 4: return -1818;
-            default: return 7035;
+            0, 4: return 225;
+            1, 3: return -1498;
+            default: return 6651;
         endcase
     endfunction
 
@@ -159,7 +158,7 @@ module measurement #(
     logic signed [INDEX_BITS-1:0] distance;
     logic in_window;
     logic last_step;
-    logic rotate_taps, rotate_states, write_residue, write_value_compensation;
+    logic rotate_taps, push_residue, rotate_states, write_residue, write_value_compensation;
     logic write_value_filter, write_difference, write_square, write_even, write_band;
     logic write_first, write_window, write_fourth, write_weight, accumulate_first;
     logic accumulate_second, write_power;
@@ -175,6 +174,7 @@ module measurement #(
         digit = '0;
         last_step = 1'b0;
         rotate_taps = 1'b0;
+        push_residue = 1'b0;
         rotate_states = 1'b0;
         write_residue = 1'b0;
         write_value_compensation = 1'b0;
@@ -211,23 +211,27 @@ module measurement #(
                     default: digit = -$signed({1'b0, weight3[7:0]});
                 endcase
                 write_residue = step == 6;
-            end else if (step <= 20) begin
-                // droop compensation over the tap ring, high digits then low digits
+            end else if (step <= 16) begin
+                // droop compensation over the five residues before this one, high digits
+                // then low digits
                 tap = (step - 7) % TAPS;
                 operand_select = FROM_TAP;
                 rotate_taps = 1'b1;
-                if (step < 14) begin
+                if (step < 12) begin
                     base_select = tap == 0 ? BASE_ZERO : BASE_HOLD;
                     digit = high(compensation(tap));
                 end else begin
                     base_select = tap == 0 ? BASE_SHIFT8 : BASE_HOLD;
                     digit = low(compensation(tap));
                 end
-                write_value_compensation = step == 20;
-            end else if (job == EVEN && step <= 33 || job == ODD && step <= 37) begin
-                // all-pass sections, four steps each, then the last state
-                section = (step - 21) / 4;
-                if ((job == EVEN && step == 33) || (job == ODD && step == 37)) begin
+                write_value_compensation = step == 16;
+            end else if (job == EVEN && step <= 29 || job == ODD && step <= 33) begin
+                // all-pass sections, four steps each, then the last state; the first step
+                // also moves the waiting residue into the tap ring in place of the oldest
+                section = (step - 17) / 4;
+                rotate_taps = step == 17;
+                push_residue = step == 17;
+                if ((job == EVEN && step == 29) || (job == ODD && step == 33)) begin
                     rotate_states = 1'b1;
                     write_even = job == EVEN;
                     if (job == ODD) begin
@@ -237,7 +241,7 @@ module measurement #(
                         write_band = 1'b1;
                     end
                 end else
-                    case ((step - 21) % 4)
+                    case ((step - 17) % 4)
                         0: begin
                             base_select = BASE_VALUE;
                             operand_select = FROM_NEXT;
@@ -265,61 +269,61 @@ module measurement #(
             end else if (job == EVEN) begin
                 // window weight of the coming band sample: (1 - u)^20 by squarings
                 case (step)
-                    34: begin
+                    30: begin
                         base_select = BASE_CONSTANT;
                         operand_select = FROM_DISTANCE;
                         digit = -DIGIT_BITS'(distance >>> 8);
                     end
-                    35: begin
+                    31: begin
                         base_select = BASE_SHIFT8;
                         operand_select = FROM_DISTANCE;
                         digit = -$signed({1'b0, distance[7:0]});
                         write_first = 1'b1;
                     end
-                    44, 45: begin
-                        base_select = step == 44 ? BASE_ZERO : BASE_SHIFT8;
+                    40, 41: begin
+                        base_select = step == 40 ? BASE_ZERO : BASE_SHIFT8;
                         operand_select = FROM_WINDOW;
-                        digit = $signed({1'b0, step == 44 ? fourth[15:8] : fourth[7:0]});
-                        write_weight = step == 45;
-                        last_step = step == 45;
+                        digit = $signed({1'b0, step == 40 ? fourth[15:8] : fourth[7:0]});
+                        write_weight = step == 41;
+                        last_step = step == 41;
                     end
                     default: begin
                         base_select = step[0] ? BASE_SHIFT8 : BASE_ZERO;
                         operand_select = FROM_WINDOW;
                         digit = $signed({1'b0, step[0] ? window[7:0] : window[15:8]});
                         write_window = step[0];
-                        write_fourth = step == 39;
+                        write_fourth = step == 35;
                     end
                 endcase
             end else begin
                 // weighted sums of the band sample and of its square
                 case (step)
-                    38, 44: begin
+                    34, 40: begin
                         base_select = BASE_ZERO;
-                        operand_select = step == 38 ? FROM_BAND : FROM_DIFFERENCE;
+                        operand_select = step == 34 ? FROM_BAND : FROM_DIFFERENCE;
                         digit = $signed({1'b0, weight[15:8]});
                     end
-                    39, 45: begin
+                    35, 41: begin
                         base_select = BASE_SHIFT8;
-                        operand_select = step == 39 ? FROM_BAND : FROM_DIFFERENCE;
+                        operand_select = step == 35 ? FROM_BAND : FROM_DIFFERENCE;
                         digit = $signed({1'b0, weight[7:0]});
                     end
-                    40: begin
+                    36: begin
                         base_select = BASE_FIRST;
                         operand_select = FROM_PRODUCT;
                         digit = 9'sd1;
                         accumulate_first = in_window;
                     end
-                    41: begin
+                    37: begin
                         base_select = BASE_ZERO;
                         operand_select = FROM_BAND;
                         digit = DIGIT_BITS'($signed(band[RESIDUE_BITS-1:16]));
                     end
-                    42, 43: begin
+                    38, 39: begin
                         base_select = BASE_SHIFT8;
                         operand_select = FROM_BAND;
-                        digit = $signed({1'b0, step == 42 ? band[15:8] : band[7:0]});
-                        write_square = step == 43;
+                        digit = $signed({1'b0, step == 38 ? band[15:8] : band[7:0]});
+                        write_square = step == 39;
                     end
                     default: begin
                         base_select = BASE_SECOND;
@@ -457,16 +461,16 @@ module measurement #(
         end else begin
             if (job != IDLE)
                 product <= next;
+            // the residue waits in band until the taps have been read
             if (write_residue) begin
-                for (int i = 0; i < TAPS - 1; i++)
-                    taps[i] <= taps[i + 1];
-                taps[TAPS-1] <= residue_clipped;
+                band <= residue_clipped;
                 if (residue_over)
                     saturated <= 1'b1;
-            end else if (rotate_taps) begin
+            end
+            if (rotate_taps) begin
                 for (int i = 0; i < TAPS - 1; i++)
                     taps[i] <= taps[i + 1];
-                taps[TAPS-1] <= taps[0];
+                taps[TAPS-1] <= push_residue ? band : taps[0];
             end
             if (rotate_states) begin
                 for (int i = 0; i < STATES - 1; i++)
