@@ -25,7 +25,8 @@ module measurement #(
     output logic                             done
 );
 
-    localparam int OPERAND_BITS = 44;
+    // the widest operands are the reference combs and the bit's comb shifted by 16, 42 bits
+    localparam int OPERAND_BITS = 42;
     localparam int DIGIT_BITS = 9;
     localparam int PRODUCT_BITS = 64;
     localparam int TAPS = 5;
