@@ -77,7 +77,6 @@ module measurement #(
     localparam logic [3:0] BASE_FIRST = 4'd5;
     localparam logic [3:0] BASE_SECOND = 4'd6;
     localparam logic [3:0] BASE_CONSTANT = 4'd7;
-    localparam logic [3:0] BASE_SQUARE = 4'd8;
 
     localparam logic [3:0] FROM_BITS = 4'd0;
     localparam logic [3:0] FROM_SECOND = 4'd1;
@@ -146,7 +145,7 @@ module measurement #(
 
     logic [MEAN_BITS-1:0] mean;
     logic [SQUARE_BITS-1:0] mean_square;
-    logic divided, divide;
+    logic squared, divided, divide;
 
     logic [3:0] base_select, operand_select;
     logic signed [DIGIT_BITS-1:0] digit;
@@ -343,7 +342,7 @@ module measurement #(
                 digit = $signed({1'b0, step == 0 ? mean[23:16] : step == 1 ? mean[15:8] : mean[7:0]});
                 write_square = step == 2;
             end else begin
-                base_select = BASE_SQUARE;
+                base_select = BASE_SECOND;
                 operand_select = FROM_DIFFERENCE;
                 digit = -9'sd1;
                 write_power = 1'b1;
@@ -362,8 +361,7 @@ module measurement #(
             BASE_VALUE: base = PRODUCT_BITS'(value);
             BASE_FIRST: base = PRODUCT_BITS'(first_sum);
             BASE_SECOND: base = PRODUCT_BITS'(second_sum);
-            BASE_CONSTANT: base = WINDOW_SCALE;
-            default: base = PRODUCT_BITS'(mean_square);
+            default: base = WINDOW_SCALE;
         endcase
         case (operand_select)
             FROM_BITS: operand = OPERAND_BITS'(bit_sum) <<< 16;
@@ -505,6 +503,9 @@ module measurement #(
                 first_sum <= next[FIRST_BITS-1:0];
             if (accumulate_second)
                 second_sum <= next[SECOND_BITS-1:0];
+            // the mean square takes the place of the sum it was divided from
+            if (squared)
+                second_sum <= SECOND_BITS'(mean_square);
             if (write_power)
                 power <= next < 0 ? '0 : next > POWER_LIMIT ? POWER_LIMIT[POWER_BITS-1:0] : next[POWER_BITS-1:0];
         end
@@ -520,6 +521,7 @@ module measurement #(
         .second(second_sum),
         .mean,
         .mean_square,
+        .square_ready(squared),
         .ready(divided)
     );
 
