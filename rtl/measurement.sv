@@ -28,7 +28,8 @@ module measurement #(
     // the widest operands are the reference combs and the bit's comb shifted by 16, 42 bits
     localparam int OPERAND_BITS = 42;
     localparam int DIGIT_BITS = 9;
-    localparam int PRODUCT_BITS = 64;
+    // the residue ahead of its shift stays below 2^58.4
+    localparam int PRODUCT_BITS = 60;
     localparam int TAPS = 5;
     localparam int STATES = 9;
     localparam int WINDOW_LOG = $clog2(WINDOW_SAMPLES);
@@ -451,7 +452,6 @@ module measurement #(
             weight <= '0;
             first_sum <= '0;
             second_sum <= '0;
-            power <= '0;
             saturated <= 1'b0;
             for (int i = 0; i < TAPS; i++)
                 taps[i] <= '0;
@@ -506,10 +506,14 @@ module measurement #(
             // the mean square takes the place of the sum it was divided from
             if (squared)
                 second_sum <= SECOND_BITS'(mean_square);
+            // the power takes the place of the first sum, whose magnitude the divider has taken
             if (write_power)
-                power <= next < 0 ? '0 : next > POWER_LIMIT ? POWER_LIMIT[POWER_BITS-1:0] : next[POWER_BITS-1:0];
+                first_sum <= FIRST_BITS'(next < 0 ? '0 : next > POWER_LIMIT ? POWER_LIMIT[POWER_BITS-1:0]
+                                                                            : next[POWER_BITS-1:0]);
         end
     end
+
+    assign power = done ? first_sum[POWER_BITS-1:0] : '0;
 
     power_divider #(
         .FIRST_BITS(FIRST_BITS), .SECOND_BITS(SECOND_BITS), .MEAN_BITS(MEAN_BITS),
