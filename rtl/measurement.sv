@@ -134,7 +134,7 @@ module measurement #(
 
     logic signed [PRODUCT_BITS-1:0] product;
     logic signed [DIFFERENCE_BITS-1:0] difference;
-    logic signed [FILTER_BITS-1:0] value, even;
+    logic signed [FILTER_BITS-1:0] value;
     logic signed [RESIDUE_BITS-1:0] band;
     logic [WINDOW_BITS-1:0] window;
     logic [WINDOW_BITS-2:0] fourth;
@@ -160,7 +160,7 @@ module measurement #(
     logic in_window;
     logic last_step;
     logic rotate_taps, push_residue, rotate_states, write_residue, write_value_compensation;
-    logic write_value_filter, write_difference, write_square, write_even, write_band;
+    logic write_value_filter, write_difference, write_square, write_band;
     logic write_first, write_window, write_fourth, write_weight, accumulate_first;
     logic accumulate_second, write_power;
 
@@ -182,7 +182,6 @@ module measurement #(
         write_value_filter = 1'b0;
         write_difference = 1'b0;
         write_square = 1'b0;
-        write_even = 1'b0;
         write_band = 1'b0;
         write_first = 1'b0;
         write_window = 1'b0;
@@ -234,7 +233,6 @@ module measurement #(
                 push_residue = step == 17;
                 if ((job == EVEN && step == 29) || (job == ODD && step == 33)) begin
                     rotate_states = 1'b1;
-                    write_even = job == EVEN;
                     if (job == ODD) begin
                         base_select = BASE_VALUE;
                         operand_select = FROM_EVEN;
@@ -378,7 +376,8 @@ module measurement #(
             FROM_PRODUCT: operand = product[OPERAND_BITS-1:0];
             FROM_PRODUCT16: operand = product[OPERAND_BITS+15:16];
             FROM_MEAN: operand = OPERAND_BITS'(mean);
-            default: operand = OPERAND_BITS'(even);
+            // the second branch's last output, four rotations after the even frame stored it
+            default: operand = OPERAND_BITS'(states[STATES-5]);
         endcase
         term = operand * digit;
         next = base + PRODUCT_BITS'(term);
@@ -445,7 +444,6 @@ module measurement #(
             product <= '0;
             difference <= '0;
             value <= '0;
-            even <= '0;
             band <= '0;
             window <= '0;
             fourth <= '0;
@@ -484,8 +482,6 @@ module measurement #(
                 difference <= next[DIFFERENCE_BITS-1:0];
             if (write_square)
                 difference <= DIFFERENCE_BITS'(next >>> 8);
-            if (write_even)
-                even <= value;
             if (write_band) begin
                 band <= band_clipped;
                 if (band_over)
