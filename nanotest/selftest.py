@@ -23,7 +23,7 @@ RESIDUE_SHIFT = 28       # residue in units of 2^-28 of full scale
 RESIDUE_BITS = 24
 # half-band states, two's complement: the branches' L1 norms (4.35 and 3.68) hold every
 # node of a saturated residue below 2^26.4
-FILTER_BITS = 30
+FILTER_BITS = 28
 POWER_BITS = 40          # THD+N power in units of 2^-48 of full scale squared
 SQUARE_SHIFT = 8
 OUTPUT_BITS = 23         # sinc3 sample

@@ -7,7 +7,7 @@ module measurement #(
     parameter int REFERENCE_BITS = 42,
     parameter int WEIGHT_BITS    = 18,
     parameter int RESIDUE_BITS   = 24,
-    parameter int FILTER_BITS    = 30,
+    parameter int FILTER_BITS    = 28,
     parameter int POWER_BITS     = 40,
     parameter int WINDOW_SAMPLES = 4096,
     parameter int WARMUP_SAMPLES = 32
