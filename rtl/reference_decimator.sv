@@ -1,5 +1,7 @@
 // sinc4 at 64 of the rounded sine, read two and three cycles before the bit's strobe:
-// the fourth integrator is sampled after inputs 60 and 61 of every 64.
+// the fourth integrator is sampled after inputs 60 and 61 of every 64. The integrators
+// take the sine of cycle k at edge k, one edge ahead of the bit's, so their taps load
+// at counts 59 and 60.
 module reference_decimator #(
     parameter int SINE_BITS = 24,
     parameter int WIDTH     = 42,
@@ -26,6 +28,7 @@ module reference_decimator #(
     logic second_ready, third_ready;
 
     assign rounded = (sine + (1 <<< (SHIFT - 1))) >>> SHIFT;
+    assign reference = rounded[REFERENCE_BITS-1:0];
 
     always_comb begin
         first_next = first + WIDTH'(reference);
@@ -36,26 +39,21 @@ module reference_decimator #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            reference <= '0;
             first <= '0;
             second_sum <= '0;
             third_sum <= '0;
             fourth <= '0;
-        end else begin
-            if (capture)
-                reference <= rounded[REFERENCE_BITS-1:0];
-            if (integrate) begin
-                first <= first_next;
-                second_sum <= second_next;
-                third_sum <= third_next;
-                fourth <= fourth_next;
-            end
+        end else if (capture) begin
+            first <= first_next;
+            second_sum <= second_next;
+            third_sum <= third_next;
+            fourth <= fourth_next;
         end
     end
 
     serial_comb #(.WIDTH(WIDTH), .ORDER(4)) second_comb (
         .clk, .rst_n,
-        .load(integrate && count == 6'd61),
+        .load(integrate && count == 6'd60),
         .value(fourth_next),
         .result(second),
         .ready(second_ready)
@@ -63,7 +61,7 @@ module reference_decimator #(
 
     serial_comb #(.WIDTH(WIDTH), .ORDER(4)) third_comb (
         .clk, .rst_n,
-        .load(integrate && count == 6'd60),
+        .load(integrate && count == 6'd59),
         .value(fourth_next),
         .result(third),
         .ready(third_ready)
