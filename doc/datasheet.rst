@@ -133,13 +133,14 @@ output is the converter's sample, and the fourth a sinc4 comb at 64. The resonat
 rounded to a full scale of 2^16, drives four integrators of 42 bits, read after inputs 60
 and 61 of every 64 by two more sinc4 combs, so the reference lies two and three cycles
 behind the bit's comb. Every comb is one subtractor that steps through its stages in turn.
-After each output of the bit's sinc4 comb, a sequencer runs one frame of 46 or 47 steps on
-a shared 44 by 9 bit multiplier with a 64-bit accumulator: the residue (the bit's comb less w2 and w3 times the
-reference combs, saturated to 24 bits), the 7-tap droop compensation, one all-pass branch
-of the half-band filter and, every second frame, the half-band output, the window weight and
-the two weighted sums. After 32 warm-up samples and 1024 window samples at 20 kHz, a
-restoring divider by the fixed window sum gives the mean and the mean square, and power is
-their difference.
+After each output of the bit's sinc4 comb, a sequencer runs one frame of 42 or 43 steps on a
+shared 42 by 9 bit multiplier with a 60-bit accumulator: the residue (the bit's comb less
+w2 and w3 times the reference combs, saturated to 24 bits), the 5-tap droop compensation
+over the five residues before the present one, one all-pass branch of the half-band filter
+and, every second frame, the half-band output, the window weight and the two weighted sums.
+After 32 warm-up samples and 4096 window samples at 20 kHz, a restoring divider by the
+fixed window sum gives the mean square and then the mean, and power is the mean square less
+the square of the mean.
 
 .. list-table::
    :header-rows: 1
@@ -150,15 +151,15 @@ their difference.
    * - 0 to 6
      - residue
      - residue
-   * - 7 to 20
+   * - 7 to 16
      - droop compensation
      - droop compensation
-   * - 21 to 33
+   * - 17 to 29
      - second all-pass branch, three sections
-     - first all-pass branch, four sections, to step 37 with the half-band output
-   * - 34 to 45
+     - first all-pass branch, four sections, to step 33 with the half-band output
+   * - 30 to 41
      - window weight of the coming band sample
-     - weighted sums of the band sample and its square, steps 38 to 46
+     - weighted sums of the band sample and its square, steps 34 to 42
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +178,8 @@ their difference.
      - high while the test runs
    * - word[23:0], start[39:0]
      - input
-     - resonator frequency word a21 and start value of its quadrature state
+     - resonator frequency word a21 and start value of its quadrature state, of which the
+       low 34 bits are loaded
    * - weight2[17:0], weight3[17:0]
      - input
      - stored weights, signed, 16 fractional bits
@@ -209,13 +211,14 @@ their difference.
      - output
      - high from the end of the measurement until reset
 
-done rises at cycle 135,362 (52.9 ms in fast mode, 211.5 ms in slow mode). The residue
+done rises at cycle 528,566 (206.5 ms in fast mode, 825.9 ms in slow mode). The residue
 path keeps running after done, so saturated also covers the residue and half-band samples
 that follow the window. Yosys with the typical Liberty (synth -flatten -noabc -booth,
-dfflibmap, abc -liberty) maps selftest to 18,348 cells and 157,052 um^2 of cell area, with
-2,118 flip-flops. The stimulus generator alone takes 6,570 cells and 49,081 um^2 by the same
-script. In signoff sim at tt, the logic bench took 6 s of CPU with its binary built and 16 s
-in a clean copy of the project, with the Verilator build; the reset test took 7 s.
+dfflibmap, abc -liberty) maps selftest to 13,436 cells and 118,819 um^2 of cell area, with
+1,872 flip-flops. The 34 flip-flops that load the start value have no area in that sum. The
+stimulus generator alone takes 2,752 cells and 19,809 um^2 by the same script. In signoff
+sim at tt, the logic bench took 6 s of CPU with its binary built and 16 s in a clean copy
+of the project, with the Verilator build; the reset test took 7 s.
 
 Results
 -------

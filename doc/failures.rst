@@ -317,15 +317,39 @@ from WINDOW_SAMPLES at elaboration, so the window length is one parameter of the
 Self-test logic over its cell budget
 ------------------------------------
 
-The self-test logic was to stay well under 8,000 sky130_fd_sc_hd cells. Yosys maps the
-stimulus generator alone to 6,570 cells (7,673 without Booth encoding of its 24 by 40 bit
-multiplier), and the bit-true widths of the measurement hold 2,118 flip-flops, of which the
-reference path's integrators and combs at 42 bits take 588 and the half-band states 288.
-Most of them load under an enable, which costs a multiplexer each because the library has
-no flip-flop with both reset and enable. selftest maps to 18,348 cells, and the budget is
-not met. The measurement shares one 44 by 9 bit multiplier and every comb shares one
-subtractor across its stages, so a smaller design needs narrower words in the model or a
-smaller stimulus generator.
+The self-test logic was to stay well under 8,000 sky130_fd_sc_hd cells. The first complete
+logic mapped to 15,342 cells with 2,166 flip-flops. Most of the flip-flops load under an
+enable, which costs a multiplexer each because the library has no flip-flop with both reset
+and enable. The stimulus generator took 3,957 cells, the reference path 3,206, the bit's
+decimator 1,723 and the measurement with its divider 6,423.
+
+selftest now maps to 13,436 cells with 1,872 flip-flops, and the budget is still not met.
+The stimulus generator takes 2,752 cells. Its resonator forms a21 times the quadrature as
+three adds of shifted states and a choice of shift, and its quadrature and sine states are
+34 and 31 bits. The modulator's states are 24 bits, and its coefficient products are
+shift-adds. In the measurement the half-band states are 28 bits, the multiplier's operand
+is 42 bits and its accumulator 60 bits. The mean square, the mean and the power are kept in
+registers that are no longer needed by then, and the reference path integrates the sine
+without a capture register. Every one of these changes keeps the model's integers, and the
+logic bench checks them.
+
+The droop compensation now has five taps in place of seven. The first five-tap design read
+the residues up to the present one, a delay of two, and moved the slow-mode self-test error
+of one seed by 0.09 dB, because the half-band then pairs other residues. The taps now read
+the five residues before the present one, which keeps the delay of three, and the self-test
+errors stay within 0.01 dB of the seven-tap figures.
+
+The rest is set by the widths that the modular arithmetic needs. The reference path (3,026
+cells) holds four integrators and two four-stage combs of 42 bits, because the sinc4 output
+of a full-scale sine reaches 2^40. Forming the weighted reference ahead of one shared comb
+needs integrators as wide as the weighted residue (60 bits). By a count of its words it
+would save about 20 flip-flops, and it was not built. The
+measurement takes 5,559 cells and the bit's decimator 1,723. Small changes move the count
+by up to about 150 cells either way, because abc maps the flattened design afresh.
+Narrowing the modulator's first two states to 19 and 22 bits saved 131 cells in the
+modulator alone but added 36 to selftest, so it was left out. A design under 11,000 cells
+needs a coarser reference grid or a reference path of another kind, and both change the
+model.
 
 Cell counts that took minutes
 -----------------------------
