@@ -20,7 +20,7 @@ module stimulus_resonator #(
     output logic signed [SINE_BITS-1:0]  sine
 );
 
-    // 101 q < 2^40.7 for a quadrature of 34 bits
+    // 101 q stays below 2^39.7 for a quadrature of 34 bits
     localparam int ODD_BITS = QUADRATURE_BITS + 8;
     localparam int FAST_SHIFT = FREQUENCY_BITS - 6;
     localparam int SLOW_SHIFT = FREQUENCY_BITS - 10;
