@@ -34,8 +34,6 @@ module measurement #(
     localparam int STATES = 9;
     localparam int WINDOW_LOG = $clog2(WINDOW_SAMPLES);
     localparam int WINDOW_SHIFT = 2 * WINDOW_LOG - 16;
-    localparam int FIRST_BITS = RESIDUE_BITS + 16 + WINDOW_LOG + 1;
-    localparam int SECOND_BITS = 2 * RESIDUE_BITS - 8 + WINDOW_LOG;
     localparam int WINDOW_BITS = 17;
     localparam int DIFFERENCE_BITS = 40;
     localparam int INDEX_BITS = $clog2(2 * (WARMUP_SAMPLES + WINDOW_SAMPLES) + 2) + 1;
@@ -64,6 +62,13 @@ module measurement #(
     endfunction
 
     localparam longint WINDOW_TOTAL = window_total();
+
+    // the weights add up to WINDOW_TOTAL, so the sum of weighted band samples stays below
+    // 2^23 WINDOW_TOTAL and that of weighted squares (2^38 at most, over 2^16) below
+    // 2^22 WINDOW_TOTAL
+    localparam int TOTAL_LOG = $clog2(WINDOW_TOTAL);
+    localparam int FIRST_BITS = RESIDUE_BITS + TOTAL_LOG;
+    localparam int SECOND_BITS = 2 * RESIDUE_BITS - 26 + TOTAL_LOG;
 
     localparam logic signed [PRODUCT_BITS-1:0] RESIDUE_LIMIT = (64'sd1 <<< (RESIDUE_BITS - 1)) - 1;
     localparam logic signed [PRODUCT_BITS-1:0] POWER_LIMIT = (64'sd1 <<< POWER_BITS) - 1;
