@@ -214,8 +214,8 @@ the square of the mean.
 done rises at cycle 528,566 (206.5 ms in fast mode, 825.9 ms in slow mode). The residue
 path keeps running after done, so saturated also covers the residue and half-band samples
 that follow the window. Yosys with the typical Liberty (synth -flatten -noabc -booth,
-dfflibmap, abc -liberty) maps selftest to 13,436 cells and 118,819 um^2 of cell area, with
-1,872 flip-flops. The 34 flip-flops that load the start value have no area in that sum. The
+dfflibmap, abc -liberty) maps selftest to 13,385 cells and 118,246 um^2 of cell area, with
+1,862 flip-flops. The 34 flip-flops that load the start value have no area in that sum. The
 stimulus generator alone takes 2,752 cells and 19,809 um^2 by the same script. In signoff
 sim at tt, the logic bench took 6 s of CPU with its binary built and 16 s in a clean copy
 of the project, with the Verilator build; the reset test took 7 s.

@@ -323,15 +323,17 @@ enable, which costs a multiplexer each because the library has no flip-flop with
 and enable. The stimulus generator took 3,957 cells, the reference path 3,206, the bit's
 decimator 1,723 and the measurement with its divider 6,423.
 
-selftest now maps to 13,436 cells with 1,872 flip-flops, and the budget is still not met.
+selftest now maps to 13,385 cells with 1,862 flip-flops, and the budget is still not met.
 The stimulus generator takes 2,752 cells. Its resonator forms a21 times the quadrature as
 three adds of shifted states and a choice of shift, and its quadrature and sine states are
 34 and 31 bits. The modulator's states are 24 bits, and its coefficient products are
-shift-adds. In the measurement the half-band states are 28 bits, the multiplier's operand
-is 42 bits and its accumulator 60 bits. The mean square, the mean and the power are kept in
-registers that are no longer needed by then, and the reference path integrates the sine
-without a capture register. Every one of these changes keeps the model's integers, and the
-logic bench checks them.
+shift-adds. In the measurement the half-band states are 28 bits, the multiplier's operand is
+42 bits, its accumulator 60 bits and the weighted sums 48 and 46 bits, the widths that the
+window total allows. The mean square, the mean and the power are kept in registers that are
+no longer needed by then, and the reference path integrates the sine without a capture
+register. The model's widths changed with the logic. Its integers stay as they were, apart
+from the stimulus bits that follow an overload, and the logic bench checks the logic against
+them.
 
 The droop compensation now has five taps in place of seven. The first five-tap design read
 the residues up to the present one, a delay of two, and moved the slow-mode self-test error
@@ -343,13 +345,12 @@ The rest is set by the widths that the modular arithmetic needs. The reference p
 cells) holds four integrators and two four-stage combs of 42 bits, because the sinc4 output
 of a full-scale sine reaches 2^40. Forming the weighted reference ahead of one shared comb
 needs integrators as wide as the weighted residue (60 bits). By a count of its words it
-would save about 20 flip-flops, and it was not built. The
-measurement takes 5,559 cells and the bit's decimator 1,723. Small changes move the count
-by up to about 150 cells either way, because abc maps the flattened design afresh.
-Narrowing the modulator's first two states to 19 and 22 bits saved 131 cells in the
-modulator alone but added 36 to selftest, so it was left out. A design under 11,000 cells
-needs a coarser reference grid or a reference path of another kind, and both change the
-model.
+would save about 20 flip-flops, and it was not built. The measurement takes 5,461 cells and
+the bit's decimator 1,723. Small changes move the count by up to about 150 cells either way,
+because abc maps the flattened design afresh. Narrowing the modulator's first two states to
+19 and 22 bits saved 131 cells in the modulator alone but added 36 to selftest, so it was
+left out. A much smaller design would take a coarser reference grid or a reference path of
+another kind, and both change the model.
 
 Cell counts that took minutes
 -----------------------------
