@@ -133,22 +133,23 @@ every register, and the first rising edge of clk with run high is cycle 0 of the
 The bit drives four integrators of 26 bits. The first three, sampled every 128 cycles and
 followed by three combs, give the converter's output (sinc3 at 128, 20 kHz in fast mode),
 and the fourth feeds a sinc4 comb at 64 (40 kHz). The resonator's sine, rounded to a full
-scale of 2^16, drives four integrators of 42 bits, read two and three cycles before the
-bit's comb input by two more sinc4 combs, so the reference lies exactly z^-2 and z^-3 behind
-the bit. Every comb is one subtractor that steps through its stages in turn. After each
-output of the bit's sinc4 comb, a sequencer runs one frame on a shared 44 by 9 bit
-multiplier with a 64-bit accumulator: the residue (the bit's comb less w2 and w3 times the
-reference combs, saturated to 24 bits), the 7-tap droop compensation, one all-pass branch of
-the half-band filter and, every second frame, the half-band output, the window weight and
-the two weighted sums. The compensation flattens the sinc4 droop (3.65 dB at 10 kHz) to
-within 0.05 dB. The half-band, a fifteenth-order elliptic built as two branches of
-first-order all-pass sections at 20 kHz, decimates by 2 with its transition from 9.75 to
-10.25 kHz and 63 dB of stopband. The band-limited residue is weighted with (1 - u)^20, where
-u = ((2i + 1 - N)/N)^2 over the N samples of the window, which lies within 0.02 of the FFT's
-seven-term Blackman-Harris window squared. After 32 warm-up samples and the 4096 window
-samples at 20 kHz (2^19 cycles), a restoring divider by the fixed window sum gives the
-weighted mean and mean square, and power is their difference, so the offset is removed. All
-of it scales with clk, so slow mode measures its own 2.5 kHz band.
+scale of 2^16, drives four integrators of 42 bits, read after inputs 60 and 61 of every 64
+by two more sinc4 combs, so the reference lies exactly z^-2 and z^-3 behind the bit. Every
+comb is one subtractor that steps through its stages in turn. After each output of the
+bit's sinc4 comb, a sequencer runs one frame of 42 or 43 steps on a shared 42 by 9 bit
+multiplier with a 60-bit accumulator: the residue (the bit's comb less w2 and w3 times the
+reference combs, saturated to 24 bits), the 5-tap droop compensation over the five residues
+before the present one, one all-pass branch of the half-band filter and, every second frame,
+the half-band output, the window weight and the two weighted sums. The compensation flattens
+the sinc4 droop (3.65 dB at 10 kHz) to within 0.05 dB. The half-band, a fifteenth-order
+elliptic built as two branches of first-order all-pass sections at 20 kHz, decimates by 2
+with its transition from 9.75 to 10.25 kHz and 63 dB of stopband. The band-limited residue
+is weighted with (1 - u)^20, where u = ((2i + 1 - N)/N)^2 over the N samples of the window,
+which lies within 0.02 of the FFT's seven-term Blackman-Harris window squared. After 32
+warm-up samples and the 4096 window samples at 20 kHz (2^19 cycles), a restoring divider by
+the fixed window sum gives the mean square and then the mean, and power is the mean square
+less the square of the mean, so the offset is removed. All of it scales with clk, so slow
+mode measures its own 2.5 kHz band.
 
 .. list-table::
    :header-rows: 1
@@ -159,15 +160,15 @@ of it scales with clk, so slow mode measures its own 2.5 kHz band.
    * - 0 to 6
      - residue
      - residue
-   * - 7 to 20
+   * - 7 to 16
      - droop compensation
      - droop compensation
-   * - 21 to 33
+   * - 17 to 29
      - second all-pass branch, three sections
-     - first all-pass branch, four sections, to step 37 with the half-band output
-   * - 34 to 45
+     - first all-pass branch, four sections, to step 33 with the half-band output
+   * - 30 to 41
      - window weight of the coming band sample
-     - weighted sums of the band sample and its square, steps 38 to 46
+     - weighted sums of the band sample and its square, steps 34 to 42
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +191,8 @@ of it scales with clk, so slow mode measures its own 2.5 kHz band.
        2 for a period of 511.9 cycles (161792)
    * - start[39:0]
      - input
-     - start value of the resonator's quadrature state, which sets the amplitude
+     - start value of the resonator's quadrature state, which sets the amplitude; its low
+       34 bits are loaded
    * - weight2[17:0], weight3[17:0]
      - input
      - stored weights, signed, 16 fractional bits
@@ -222,9 +224,9 @@ of it scales with clk, so slow mode measures its own 2.5 kHz band.
      - output
      - high from the end of the measurement until reset
 
-A test runs from reset and takes WINDOW_CYCLES cycles (DONE_FAST in fast mode, DONE_SLOW in
-slow mode) until done rises. The residue path keeps running after done, so saturated also
-covers the residue and half-band samples that follow the window.
+done rises at cycle 528,566 (206.5 ms in fast mode, 825.9 ms in slow mode). The residue
+path keeps running after done, so saturated also covers the residue and half-band samples
+that follow the window.
 
 Weights and threshold
 ~~~~~~~~~~~~~~~~~~~~~

@@ -1,13 +1,13 @@
 // Residue, droop compensation, half-band, window and power on one shared multiplier.
 // Every step computes product = base + operand * digit with a 9-bit signed digit, so a
 // product of a wide word and a short one is built by Horner's rule over 8-bit digits.
-// A residue frame is 47 steps, inside the 64 cycles between residues.
+// A residue frame is 43 steps, inside the 64 cycles between residues.
 module measurement #(
     parameter int CHAIN_BITS     = 26,
     parameter int REFERENCE_BITS = 42,
     parameter int WEIGHT_BITS    = 18,
     parameter int RESIDUE_BITS   = 24,
-    parameter int FILTER_BITS    = 32,
+    parameter int FILTER_BITS    = 28,
     parameter int POWER_BITS     = 40,
     parameter int WINDOW_SAMPLES = 4096,
     parameter int WARMUP_SAMPLES = 32
@@ -25,15 +25,15 @@ module measurement #(
     output logic                             done
 );
 
-    localparam int OPERAND_BITS = 44;
+    // the widest operands are the reference combs and the bit's comb shifted by 16, 42 bits
+    localparam int OPERAND_BITS = 42;
     localparam int DIGIT_BITS = 9;
-    localparam int PRODUCT_BITS = 64;
-    localparam int TAPS = 7;
+    // the residue ahead of its shift stays below 2^58.4
+    localparam int PRODUCT_BITS = 60;
+    localparam int TAPS = 5;
     localparam int STATES = 9;
     localparam int WINDOW_LOG = $clog2(WINDOW_SAMPLES);
     localparam int WINDOW_SHIFT = 2 * WINDOW_LOG - 16;
-    localparam int FIRST_BITS = RESIDUE_BITS + 16 + WINDOW_LOG + 1;
-    localparam int SECOND_BITS = 2 * RESIDUE_BITS - 8 + WINDOW_LOG;
     localparam int WINDOW_BITS = 17;
     localparam int DIFFERENCE_BITS = 40;
     localparam int INDEX_BITS = $clog2(2 * (WARMUP_SAMPLES + WINDOW_SAMPLES) + 2) + 1;
@@ -63,6 +63,13 @@ module measurement #(
 
     localparam longint WINDOW_TOTAL = window_total();
 
+    // the weights add up to WINDOW_TOTAL, so the sum of weighted band samples stays below
+    // 2^23 WINDOW_TOTAL and that of weighted squares (2^38 at most, over 2^16) below
+    // 2^22 WINDOW_TOTAL
+    localparam int TOTAL_LOG = $clog2(WINDOW_TOTAL);
+    localparam int FIRST_BITS = RESIDUE_BITS + TOTAL_LOG;
+    localparam int SECOND_BITS = 2 * RESIDUE_BITS - 26 + TOTAL_LOG;
+
     localparam logic signed [PRODUCT_BITS-1:0] RESIDUE_LIMIT = (64'sd1 <<< (RESIDUE_BITS - 1)) - 1;
     localparam logic signed [PRODUCT_BITS-1:0] POWER_LIMIT = (64'sd1 <<< POWER_BITS) - 1;
 
@@ -76,7 +83,6 @@ module measurement #(
     localparam logic [3:0] BASE_FIRST = 4'd5;
     localparam logic [3:0] BASE_SECOND = 4'd6;
     localparam logic [3:0] BASE_CONSTANT = 4'd7;
-    localparam logic [3:0] BASE_SQUARE = 4'd8;
 
     localparam logic [3:0] FROM_BITS = 4'd0;
     localparam logic [3:0] FROM_SECOND = 4'd1;
@@ -104,10 +110,9 @@ module measurement #(
 
     function automatic int compensation(input int tap);
         case (tap)
-            0, 6: return -55;
-            1, 5: return 403;
-            2, 4: return -1818;
-            default: return 7035;
+            0, 4: return 225;
+            1, 3: return -1498;
+            default: return 6651;
         endcase
     endfunction
 
@@ -134,7 +139,7 @@ module measurement #(
 
     logic signed [PRODUCT_BITS-1:0] product;
     logic signed [DIFFERENCE_BITS-1:0] difference;
-    logic signed [FILTER_BITS-1:0] value, even;
+    logic signed [FILTER_BITS-1:0] value;
     logic signed [RESIDUE_BITS-1:0] band;
     logic [WINDOW_BITS-1:0] window;
     logic [WINDOW_BITS-2:0] fourth;
@@ -146,7 +151,7 @@ module measurement #(
 
     logic [MEAN_BITS-1:0] mean;
     logic [SQUARE_BITS-1:0] mean_square;
-    logic divided, divide;
+    logic squared, divided, divide;
 
     logic [3:0] base_select, operand_select;
     logic signed [DIGIT_BITS-1:0] digit;
@@ -159,8 +164,8 @@ module measurement #(
     logic signed [INDEX_BITS-1:0] distance;
     logic in_window;
     logic last_step;
-    logic rotate_taps, rotate_states, write_residue, write_value_compensation;
-    logic write_value_filter, write_difference, write_square, write_even, write_band;
+    logic rotate_taps, push_residue, rotate_states, write_residue, write_value_compensation;
+    logic write_value_filter, write_difference, write_square, write_band;
     logic write_first, write_window, write_fourth, write_weight, accumulate_first;
     logic accumulate_second, write_power;
 
@@ -175,13 +180,13 @@ module measurement #(
         digit = '0;
         last_step = 1'b0;
         rotate_taps = 1'b0;
+        push_residue = 1'b0;
         rotate_states = 1'b0;
         write_residue = 1'b0;
         write_value_compensation = 1'b0;
         write_value_filter = 1'b0;
         write_difference = 1'b0;
         write_square = 1'b0;
-        write_even = 1'b0;
         write_band = 1'b0;
         write_first = 1'b0;
         write_window = 1'b0;
@@ -211,25 +216,28 @@ module measurement #(
                     default: digit = -$signed({1'b0, weight3[7:0]});
                 endcase
                 write_residue = step == 6;
-            end else if (step <= 20) begin
-                // droop compensation over the tap ring, high digits then low digits
+            end else if (step <= 16) begin
+                // droop compensation over the five residues before this one, high digits
+                // then low digits
                 tap = (step - 7) % TAPS;
                 operand_select = FROM_TAP;
                 rotate_taps = 1'b1;
-                if (step < 14) begin
+                if (step < 12) begin
                     base_select = tap == 0 ? BASE_ZERO : BASE_HOLD;
                     digit = high(compensation(tap));
                 end else begin
                     base_select = tap == 0 ? BASE_SHIFT8 : BASE_HOLD;
                     digit = low(compensation(tap));
                 end
-                write_value_compensation = step == 20;
-            end else if (job == EVEN && step <= 33 || job == ODD && step <= 37) begin
-                // all-pass sections, four steps each, then the last state
-                section = (step - 21) / 4;
-                if ((job == EVEN && step == 33) || (job == ODD && step == 37)) begin
+                write_value_compensation = step == 16;
+            end else if (job == EVEN && step <= 29 || job == ODD && step <= 33) begin
+                // all-pass sections, four steps each, then the last state; the first step
+                // also moves the waiting residue into the tap ring in place of the oldest
+                section = (step - 17) / 4;
+                rotate_taps = step == 17;
+                push_residue = step == 17;
+                if ((job == EVEN && step == 29) || (job == ODD && step == 33)) begin
                     rotate_states = 1'b1;
-                    write_even = job == EVEN;
                     if (job == ODD) begin
                         base_select = BASE_VALUE;
                         operand_select = FROM_EVEN;
@@ -237,7 +245,7 @@ module measurement #(
                         write_band = 1'b1;
                     end
                 end else
-                    case ((step - 21) % 4)
+                    case ((step - 17) % 4)
                         0: begin
                             base_select = BASE_VALUE;
                             operand_select = FROM_NEXT;
@@ -265,61 +273,61 @@ module measurement #(
             end else if (job == EVEN) begin
                 // window weight of the coming band sample: (1 - u)^20 by squarings
                 case (step)
-                    34: begin
+                    30: begin
                         base_select = BASE_CONSTANT;
                         operand_select = FROM_DISTANCE;
                         digit = -DIGIT_BITS'(distance >>> 8);
                     end
-                    35: begin
+                    31: begin
                         base_select = BASE_SHIFT8;
                         operand_select = FROM_DISTANCE;
                         digit = -$signed({1'b0, distance[7:0]});
                         write_first = 1'b1;
                     end
-                    44, 45: begin
-                        base_select = step == 44 ? BASE_ZERO : BASE_SHIFT8;
+                    40, 41: begin
+                        base_select = step == 40 ? BASE_ZERO : BASE_SHIFT8;
                         operand_select = FROM_WINDOW;
-                        digit = $signed({1'b0, step == 44 ? fourth[15:8] : fourth[7:0]});
-                        write_weight = step == 45;
-                        last_step = step == 45;
+                        digit = $signed({1'b0, step == 40 ? fourth[15:8] : fourth[7:0]});
+                        write_weight = step == 41;
+                        last_step = step == 41;
                     end
                     default: begin
                         base_select = step[0] ? BASE_SHIFT8 : BASE_ZERO;
                         operand_select = FROM_WINDOW;
                         digit = $signed({1'b0, step[0] ? window[7:0] : window[15:8]});
                         write_window = step[0];
-                        write_fourth = step == 39;
+                        write_fourth = step == 35;
                     end
                 endcase
             end else begin
                 // weighted sums of the band sample and of its square
                 case (step)
-                    38, 44: begin
+                    34, 40: begin
                         base_select = BASE_ZERO;
-                        operand_select = step == 38 ? FROM_BAND : FROM_DIFFERENCE;
+                        operand_select = step == 34 ? FROM_BAND : FROM_DIFFERENCE;
                         digit = $signed({1'b0, weight[15:8]});
                     end
-                    39, 45: begin
+                    35, 41: begin
                         base_select = BASE_SHIFT8;
-                        operand_select = step == 39 ? FROM_BAND : FROM_DIFFERENCE;
+                        operand_select = step == 35 ? FROM_BAND : FROM_DIFFERENCE;
                         digit = $signed({1'b0, weight[7:0]});
                     end
-                    40: begin
+                    36: begin
                         base_select = BASE_FIRST;
                         operand_select = FROM_PRODUCT;
                         digit = 9'sd1;
                         accumulate_first = in_window;
                     end
-                    41: begin
+                    37: begin
                         base_select = BASE_ZERO;
                         operand_select = FROM_BAND;
                         digit = DIGIT_BITS'($signed(band[RESIDUE_BITS-1:16]));
                     end
-                    42, 43: begin
+                    38, 39: begin
                         base_select = BASE_SHIFT8;
                         operand_select = FROM_BAND;
-                        digit = $signed({1'b0, step == 42 ? band[15:8] : band[7:0]});
-                        write_square = step == 43;
+                        digit = $signed({1'b0, step == 38 ? band[15:8] : band[7:0]});
+                        write_square = step == 39;
                     end
                     default: begin
                         base_select = BASE_SECOND;
@@ -338,7 +346,7 @@ module measurement #(
                 digit = $signed({1'b0, step == 0 ? mean[23:16] : step == 1 ? mean[15:8] : mean[7:0]});
                 write_square = step == 2;
             end else begin
-                base_select = BASE_SQUARE;
+                base_select = BASE_SECOND;
                 operand_select = FROM_DIFFERENCE;
                 digit = -9'sd1;
                 write_power = 1'b1;
@@ -357,8 +365,7 @@ module measurement #(
             BASE_VALUE: base = PRODUCT_BITS'(value);
             BASE_FIRST: base = PRODUCT_BITS'(first_sum);
             BASE_SECOND: base = PRODUCT_BITS'(second_sum);
-            BASE_CONSTANT: base = WINDOW_SCALE;
-            default: base = PRODUCT_BITS'(mean_square);
+            default: base = WINDOW_SCALE;
         endcase
         case (operand_select)
             FROM_BITS: operand = OPERAND_BITS'(bit_sum) <<< 16;
@@ -374,7 +381,8 @@ module measurement #(
             FROM_PRODUCT: operand = product[OPERAND_BITS-1:0];
             FROM_PRODUCT16: operand = product[OPERAND_BITS+15:16];
             FROM_MEAN: operand = OPERAND_BITS'(mean);
-            default: operand = OPERAND_BITS'(even);
+            // the second branch's last output, four rotations after the even frame stored it
+            default: operand = OPERAND_BITS'(states[STATES-5]);
         endcase
         term = operand * digit;
         next = base + PRODUCT_BITS'(term);
@@ -441,14 +449,12 @@ module measurement #(
             product <= '0;
             difference <= '0;
             value <= '0;
-            even <= '0;
             band <= '0;
             window <= '0;
             fourth <= '0;
             weight <= '0;
             first_sum <= '0;
             second_sum <= '0;
-            power <= '0;
             saturated <= 1'b0;
             for (int i = 0; i < TAPS; i++)
                 taps[i] <= '0;
@@ -457,16 +463,16 @@ module measurement #(
         end else begin
             if (job != IDLE)
                 product <= next;
+            // the residue waits in band until the taps have been read
             if (write_residue) begin
-                for (int i = 0; i < TAPS - 1; i++)
-                    taps[i] <= taps[i + 1];
-                taps[TAPS-1] <= residue_clipped;
+                band <= residue_clipped;
                 if (residue_over)
                     saturated <= 1'b1;
-            end else if (rotate_taps) begin
+            end
+            if (rotate_taps) begin
                 for (int i = 0; i < TAPS - 1; i++)
                     taps[i] <= taps[i + 1];
-                taps[TAPS-1] <= taps[0];
+                taps[TAPS-1] <= push_residue ? band : taps[0];
             end
             if (rotate_states) begin
                 for (int i = 0; i < STATES - 1; i++)
@@ -481,8 +487,6 @@ module measurement #(
                 difference <= next[DIFFERENCE_BITS-1:0];
             if (write_square)
                 difference <= DIFFERENCE_BITS'(next >>> 8);
-            if (write_even)
-                even <= value;
             if (write_band) begin
                 band <= band_clipped;
                 if (band_over)
@@ -500,10 +504,17 @@ module measurement #(
                 first_sum <= next[FIRST_BITS-1:0];
             if (accumulate_second)
                 second_sum <= next[SECOND_BITS-1:0];
+            // the mean square takes the place of the sum it was divided from
+            if (squared)
+                second_sum <= SECOND_BITS'(mean_square);
+            // the power takes the place of the first sum, whose magnitude the divider has taken
             if (write_power)
-                power <= next < 0 ? '0 : next > POWER_LIMIT ? POWER_LIMIT[POWER_BITS-1:0] : next[POWER_BITS-1:0];
+                first_sum <= FIRST_BITS'(next < 0 ? '0 : next > POWER_LIMIT ? POWER_LIMIT[POWER_BITS-1:0]
+                                                                            : next[POWER_BITS-1:0]);
         end
     end
+
+    assign power = done ? first_sum[POWER_BITS-1:0] : '0;
 
     power_divider #(
         .FIRST_BITS(FIRST_BITS), .SECOND_BITS(SECOND_BITS), .MEAN_BITS(MEAN_BITS),
@@ -515,6 +526,7 @@ module measurement #(
         .second(second_sum),
         .mean,
         .mean_square,
+        .square_ready(squared),
         .ready(divided)
     );
 
