@@ -252,7 +252,7 @@ built yet and the item stands in the open list (signoff/pending).
      - An eighth-order elliptic low-pass meets neither the transition nor the droop of the
        sinc4 comb (3.65 dB at 10 kHz), which reads about 2 dB high.
      - medium
-     - A 7-tap droop-compensating FIR at 40 kHz, then a fifteenth-order elliptic half-band
+     - A 5-tap droop-compensating FIR at 40 kHz, then a fifteenth-order elliptic half-band
        built as two all-pass branches at 20 kHz (seven coefficient multiplies per output
        sample).
      - tests/test_selftest.py: comb and FIR together flat within 0.05 dB to 10 kHz; the
