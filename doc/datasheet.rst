@@ -246,7 +246,113 @@ test mode is 5 to 7 dB noisier than an analog input, and the threshold lies midw
 their mean readings. Test-mode records of 2^17 cycles scattered by about 1 dB from one noise
 seed to the next, mostly through the OTA's 1/f noise, so the window holds 2^19 cycles.
 
-CELLS_AND_CPU
+Self-test against the FFT
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs, per mode and corner, eight test-mode records of the model (the
+stimulus generator's bit-true model at -6 dBFS, 1 kHz, 2^19 + 4352 cycles, each with its own
+noise seed), fits the weights on each record, rounds them to their stored format and runs the
+logic's bit-true model. The self-test SNDR is compared with the windowed FFT SNDR of the same
+cycles. The threshold check runs eight records each of a part whose noise is scaled until its
+analog SNDR reads 76 dB and of one at 73 dB. The figures come from ``signoff sim`` of the model
+bench at each corner on commit 01a2f37.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - self-test less FFT (dB), 8 seeds
+     - FFT SNDR (dB)
+     - threshold (dB)
+     - lowest reading at the limit, highest 3 dB below (dB)
+     - readings on the wrong side
+   * - tt, fast
+     - -0.21 to -0.01
+     - 77.4 to 78.8
+     - 72.59
+     - 73.58, 71.71
+     - 0
+   * - tt, slow
+     - -0.14 to -0.03
+     - 75.1 to 75.9
+     - 71.72
+     - 72.40, 70.92
+     - 0
+   * - ss_cold, fast
+     - -0.13 to +0.03
+     - 75.1 to 75.9
+     - 71.63
+     - 72.32, 70.79
+     - 0
+   * - ss_cold, slow
+     - -0.14 to -0.02
+     - 75.0 to 75.6
+     - 71.25
+     - 70.74, 70.80
+     - 1 (open)
+   * - ss_hot, fast
+     - -0.17 to +0.04
+     - 77.5 to 78.5
+     - 72.54
+     - 73.50, 71.66
+     - 0
+   * - ss_hot, slow
+     - -0.15 to 0.00
+     - 75.0 to 75.7
+     - 71.68
+     - 72.31, 70.97
+     - 0
+   * - ff_hot, fast
+     - -0.24 to +0.01
+     - 77.1 to 77.8
+     - 72.69
+     - 73.53, 72.01
+     - 0
+   * - ff_hot, slow
+     - -0.10 to +0.01
+     - 74.8 to 75.5
+     - 71.74
+     - 72.69, 70.98
+     - 0
+
+The worst self-test error is 0.24 dB (ff_hot, fast mode) against the specification's 1.0 dB.
+The self-test reads slightly low on average because it counts the noise in the tone's and
+the DC's window lobes, which the FFT leaves out. In slow mode at ss_cold one reading of the
+part at the limit falls 0.5 dB below the threshold, while its own FFT falls there too, so the
+band measure flips no decision at any corner. That record's 1/f noise sets it, and the row
+stays open (signoff/pending).
+
+.. figure:: plots/selftest_tt.png
+
+   Self-test SNDR against the FFT SNDR of the same record, eight seeds in each mode at tt,
+   with lines at 0 and plus or minus 1 dB. Made by nanotest/plots.py (``make model-plots``)
+   from the records of the model bench run at tt on commit 01a2f37.
+
+Implementation
+~~~~~~~~~~~~~~
+
+The stock OpenROAD flow for sky130hd (``make flow``, flow/config.mk) places and routes the
+logic at 20 % core utilization, with both Liberty corners repaired and timed. In a run with
+these settings on the RTL of commit 01a2f37 it holds 19,898 cells and 176,961 um^2 of cell
+area (fill and tap cells left out; antenna diodes, clock tree and repair buffers counted),
+in a core of about 0.79 mm^2. Detailed routing ends with no violation. With the 5 % derate
+the setup and hold slack are 166.1 and 0.597 ns at the slow corner (ss, -40 C, 1.60 V) and
+165.7 and 0.179 ns at the fast corner (ff, -40 C, 1.95 V). The antenna repair after detailed
+routing is left out to save CPU time, and 13 nets still break the antenna rule; the flow
+bench prints that count. The run took 33 CPU-minutes and 18.5 minutes on two threads,
+23 CPU-minutes of it in detailed routing. Yosys with the typical Liberty (synth -flatten
+-noabc -booth, dfflibmap, abc -liberty) maps the logic to 13,385 cells and 118,246 um^2 with
+1,862 flip-flops, of which the stimulus generator takes 2,752 cells.
+
+The plan's budget of 8,000 cells is not met. The widths that the bit-true arithmetic needs
+keep 1,862 flip-flops, most of them loading under an enable, and the reference path alone
+holds four 42-bit integrators, two taps and two four-stage comb chains, because the sinc4 of
+a full-scale sine reaches 2^40. The item stands in signoff/pending.
+
+.. figure:: plots/selftest_layout.png
+
+   The self-test logic as routed by the stock flow. Made by flow/layout_plot.py
+   (``make flow_plot``) from the GDS of the flow run above.
 
 Results
 -------
@@ -574,10 +680,18 @@ the model bench's short steps lie within 4.5 ns of it at every corner. OTA1's of
 mode has the same parameters with its own gains, settling and noise. The model bench takes
 about a minute of CPU a corner.
 
+.. figure:: plots/model_spectrum_tt.png
+
+   Output spectrum of the model at tt in both modes: -6 dBFS at 1 kHz, 2^17 cycles, seven-term
+   Blackman-Harris window, noise seed 1, band edges dashed. Made by nanotest/plots.py
+   (``make model-plots``) from the records of the model bench run at tt on commit 01a2f37.
+
 The agreement with the transistors is measured in the post of every nominal wake_fast run:
 short block simulations at the run's corner give the OTA gains, the dc error and the
 comparator's offset and hysteresis, and the model, noise off, starts from a zero state at
-the run's release of the integrators. In the ``.ci/run`` of commit aee4cb6 the worst over
+the run's release of the integrators. The five runs at a corner share these block simulations: the first
+run's post simulates them and keeps the figures under a key made of the corner's header, the
+cells and the decks, and the others read them. In the ``.ci/run`` of commit aee4cb6 the worst over
 the five inputs (-0.7, -0.25, 0, 0.3 and 0.7 V) is 0.031 % FSR at tt, 0.061 % at ss_cold,
 0.012 % at ss_hot and 0.049 % at ff_hot (limit 0.5 %). The post takes about 35 s of CPU a
 run. A mismatch sample's block simulations would draw their own mismatch, not the

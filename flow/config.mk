@@ -27,8 +27,13 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.5
+# a sparse core: at 35 % and 0.5 detailed routing started from 10,100 violations and took
+# 54 CPU-minutes, at 20 % and 0.3 from 7,400 and 23
+export CORE_UTILIZATION = 20
+export PLACE_DENSITY = 0.3
+
+# ripple adders from Yosys's own map; the stock Kogge-Stone map only adds cells at this clock
+export SYNTH_OPERATIONS_ARGS = -booth
 
 # timing-driven placement gains nothing at this clock, and routability-driven placement
 # left as many violations after the first detailed-routing pass

@@ -30,9 +30,11 @@ cycles later.
 The first integrator is drawn in Magic and every bench simulates it from the project's own
 extraction (capacitance only, parallel fingers merged); the other cells are simulated from
 their schematics, and the SNDR rows from the behavioural model with its parameters from block
-simulations at each corner. The figures come from one `.ci/run` in a fresh clone of commit
-aee4cb6 (36 min of wall time and 246 CPU-minutes on 8 cores, SIGNOFF PASS for
-integrator1 and SIGNOFF OPEN for nanotest). Rows marked open stand in signoff/pending.
+simulations at each corner. The transistor rows come from one `.ci/run` in a fresh clone of
+commit aee4cb6 (36 min of wall time and 246 CPU-minutes on 8 cores, SIGNOFF PASS for
+integrator1 and SIGNOFF OPEN for nanotest), whose circuits are unchanged since. The model,
+self-test, logic and flow rows come from `signoff sim` runs on commit 01a2f37, with the flow
+as configured since. Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -64,10 +66,13 @@ integrator1 and SIGNOFF OPEN for nanotest). Rows marked open stand in signoff/pe
 | sndr_fast (dB), model | 76 min | 81.9 | 82.3 | 81.6 | 80.7 | met |
 | sndr_slow (dB), model | 76 min | 81.9 | 82.0 | 81.5 | 80.3 | met |
 | sndr_fast_stretch, sndr_slow_stretch (dB), model | 80 min | | | | | met at every corner |
-| selftest_error | 1 max | | | | | open: self-test logic not built |
-| logic_bench (count) | 0 max | 0 | | | | met in signoff sim at tt, not yet in a CI run |
-| logic_reset (count) | 0 max | 0 | | | | met in signoff sim at tt, not yet in a CI run |
-| flow rows | | | | | | open: no stock-flow run yet |
+| selftest_error (dB), model, worst of 8 seeds, fast / slow | 1 max | 0.21 / 0.14 | 0.13 / 0.14 | 0.17 / 0.15 | 0.24 / 0.10 | met |
+| selftest_threshold (count), model, 16 readings, fast / slow, project row | 0 max | 0 / 0 | 0 / 1 | 0 / 0 | 0 / 0 | open at ss_cold, slow |
+| logic_bench (count), 5 records | 0 max | 0 | | | | met |
+| logic_reset (count) | 0 max | 0 | | | | met |
+| flow_routed (count) | 0 max | 0 | | | | met |
+| flow_setup_slow, flow_setup_fast (ns), 5 % derate | 0 min | 166.1, 165.7 | | | | met |
+| flow_hold_slow, flow_hold_fast (ns), 5 % derate | 0 min | 0.597, 0.179 | | | | met |
 
 The 8 mismatch samples of wakeup_mismatch read signed errors of -0.88 to +1.46 mV (sigma
 0.79 mV). integrator1 passes the kit's DRC decks and LVS, and its layout fault (one Ci1 unit
