@@ -47,9 +47,11 @@ built yet and the item stands in the open list (signoff/pending).
        converter's band through a comb at 64 and a droop-compensating half-band filter;
        mean square weighted with the FFT's window.
      - Model bench, row selftest_error: 8 seeds a mode at every corner through the bit-true
-       logic model (RESULT_R2). tests/test_selftest.py: white, second-order shaped and 1/f
-       residues read within 0.1 dB of their known in-band power as sparse tones and within
-       0.3 dB of the windowed FFT as dense noise (worst 0.24 dB, shaped).
+       logic model: the self-test reads -0.24 to +0.04 dB from the FFT of the same record
+       (signoff sim of the model bench at the four corners, commit 01a2f37).
+       tests/test_selftest.py: white, second-order shaped and 1/f residues read within
+       0.1 dB of their known in-band power as sparse tones and within 0.3 dB of the
+       windowed FFT as dense noise (all within 0.03 dB on the 4096-sample window).
    * - R3
      - A fit of w2 and w3 on the one-bit sequences leaves most of the tone (w2 + w3 =
        0.70, self-test SNDR 8 dB with 1 mV offset).
@@ -77,7 +79,10 @@ built yet and the item stands in the open list (signoff/pending).
      - Separate analog and test-mode records per mode and corner; threshold from
        test-mode records of a part at the SNDR limit.
      - Model bench: analog records for sndr_fast and sndr_slow, test-mode records for
-       selftest_error, and the project row selftest_threshold (RESULT_R5).
+       selftest_error, and the project row selftest_threshold: test-mode readings of a part at
+       76 dB and of one at 73 dB (analog) lie 2.0 to 2.5 dB apart, and the midway threshold
+       separates all 16 readings at every corner and mode but one (slow mode at ss_cold, where
+       one record of the part at the limit reads 0.5 dB under it). Still open.
    * - R6
      - Switching C2s to the references as well as C2d makes b = 1.5 (SQNR 71.8 dB).
      - medium
@@ -227,7 +232,8 @@ built yet and the item stands in the open list (signoff/pending).
      - high
      - A fourth-order comb at 64, then a low-pass that decimates by 2 with its transition
        within 9.75 to 10.25 kHz and at least 60 dB of stopband.
-     - Row selftest_error at every corner in both modes (RESULT_D8). The half-band has
+     - Row selftest_error at every corner in both modes: worst 0.24 dB (model bench at the
+       four corners, commit 01a2f37). The half-band has
        63 dB of stopband from 10.25 kHz and is flat within 1e-5 dB to 9.75 kHz with its
        coefficients as stored (tests/test_selftest.py).
    * - P1
@@ -247,7 +253,9 @@ built yet and the item stands in the open list (signoff/pending).
        1.2 dB apart, so a midway threshold tolerates only about 0.6 dB of self-test error.
      - high
      - The band measure is held to 0.5 dB for the threshold decision.
-     - Project row selftest_threshold (RESULT_P2).
+     - Project row selftest_threshold: the band measure puts no record on the other side
+       of the threshold from its own FFT at any corner or mode; the one open case is the
+       record's own scatter.
    * - P3
      - An eighth-order elliptic low-pass meets neither the transition nor the droop of the
        sinc4 comb (3.65 dB at 10 kHz), which reads about 2 dB high.
